@@ -1,0 +1,47 @@
+# goascale sc_converter build
+
+PDK_ROOT ?= /opt/pdk
+KIT := ihp-sg13g2
+export PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+PYTHON ?= /usr/bin/python3
+CONFIG := signoff/sc_converter.toml
+
+CELLS := bias comparator ladder nonoverlap power_core
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists controller main test unit clean
+
+all: netlists controller
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell as a subcircuit
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	@echo "netlist $*"
+	@PDK=$(KIT) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols not found"; exit 1; }
+
+# Load step at the typical corner
+main: all
+	signoff sim $(CONFIG) load_step --corner typical
+
+# Measurement tests, then the whole sign-off
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+test: all unit
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+efficiency at Vin 1.0 V, Vout 400 mV and 6 uA after the return to 1/2
+.include $ROOT/spice/sc_converter.spice
+.include $ROOT/benches/include/controller.spice
+.include $ROOT/benches/include/load.spice
+.include $ROOT/benches/include/sources.spice
+
+* supplies, the logic supply is not counted
+vin vin 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* power-down released at 1 us
+vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+rpd pdsource pd 1k
+xsources clk vref clock_reference level=0.4
+
+* 6 uA from the start
+vfeed feedsupply 0 {1.2 + 0}
+iload feedsupply feed 6u
+xload meter 0 feed load_sink
+vmeter vout meter 0
+
+xdut vin 0 vout vref pd clk vlogic sc_converter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) i(vin) v(vout) i(vmeter) v(xdut.en1d) v(xdut.en2g)
+tran 2n 60u
+let en1d = v(xdut.en1d)
+let en2g = v(xdut.en2g)
+wrdata efficiency.txt v(vin) i(vin) v(vout) i(vmeter) en1d en2g
+.endc
+.end

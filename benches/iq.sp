@@ -1,0 +1,31 @@
+input current in regulation at no load
+.include $ROOT/spice/sc_converter.spice
+.include $ROOT/benches/include/controller.spice
+.include $ROOT/benches/include/load.spice
+.include $ROOT/benches/include/sources.spice
+
+* supplies, the logic supply is not counted
+vin vin 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* power-down released at 1 us
+vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+rpd pdsource pd 1k
+xsources clk vref clock_reference level=0.4
+
+* the load sink stays in place with no current
+vfeed feedsupply 0 {1.2 + 0}
+iload feedsupply feed 0
+xload meter 0 feed load_sink
+vmeter vout meter 0
+
+xdut vin 0 vout vref pd clk vlogic sc_converter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vin) v(vout)
+tran 2n 50u
+wrdata iq.txt i(vin) v(vout)
+.endc
+.end

@@ -1,0 +1,31 @@
+load step 0, 6, 9, 6 uA at Vin 1.0 V and Vref 400 mV
+.include $ROOT/spice/sc_converter.spice
+.include $ROOT/benches/include/controller.spice
+.include $ROOT/benches/include/load.spice
+.include $ROOT/benches/include/sources.spice
+
+* supplies
+vin vin 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* power-down released at 1 us
+vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+rpd pdsource pd 1k
+xsources clk vref clock_reference level=0.4
+
+* load steps after the wake-up and the step down from 2/3
+vfeed feedsupply 0 {1.2 + 0}
+iload feedsupply feed pwl(0 0 31u 0 31.05u 6u 46u 6u 46.05u 9u 61u 9u 61.05u 6u)
+xload meter 0 feed load_sink
+vmeter vout meter 0
+
+xdut vin 0 vout vref pd clk vlogic sc_converter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 2n 76u
+wrdata load_step.txt v(vout)
+.endc
+.end

@@ -1,0 +1,31 @@
+input current in power-down with the ladder off
+.include $ROOT/spice/sc_converter.spice
+.include $ROOT/benches/include/controller.spice
+.include $ROOT/benches/include/load.spice
+.include $ROOT/benches/include/sources.spice
+
+* supplies, the logic supply is not counted
+vin vin 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* power-down held for the whole run
+vpd pdsource 0 {vdd}
+rpd pdsource pd 1k
+xsources clk vref clock_reference level=0.4
+
+* the load sink stays in place with no current
+vfeed feedsupply 0 {1.2 + 0}
+iload feedsupply feed 0
+xload meter 0 feed load_sink
+vmeter vout meter 0
+
+xdut vin 0 vout vref pd clk vlogic sc_converter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vin) v(vout)
+tran 2n 10u
+wrdata pd_current.txt i(vin) v(vout)
+.endc
+.end

@@ -1,0 +1,31 @@
+wake-up from power-down into 9 uA with Vout from 0 V
+.include $ROOT/spice/sc_converter.spice
+.include $ROOT/benches/include/controller.spice
+.include $ROOT/benches/include/load.spice
+.include $ROOT/benches/include/sources.spice
+
+* supplies
+vin vin 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* power-down released at 1 us
+vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+rpd pdsource pd 1k
+xsources clk vref clock_reference level=0.4
+
+* 9 uA from the start
+vfeed feedsupply 0 {1.2 + 0}
+iload feedsupply feed 9u
+xload meter 0 feed load_sink
+vmeter vout meter 0
+
+xdut vin 0 vout vref pd clk vlogic sc_converter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 2n 60u
+wrdata wake_up.txt v(vout)
+.endc
+.end
