@@ -28,6 +28,21 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols not found"; exit 1; }
 
+# Build the controller's d_cosim library with Verilator
+CONTROLLER_SOURCES := rtl/controller_cosim.sv rtl/controller.sv
+
+controller: build/controller/controller.so
+
+# vlnggen names its library after the first .v source and writes ".so" for .sv
+# files, and it quits with status 0 on a Verilator error, so the file is checked.
+build/controller/controller.so: $(CONTROLLER_SOURCES)
+	@rm -rf build/controller && mkdir -p build/controller
+	@echo "verilate controller"
+	@cd build/controller && ngspice vlnggen -- --top-module controller_cosim \
+		$(abspath $(CONTROLLER_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f build/controller/.so || { cat build/controller/vlnggen.log; echo "$@: vlnggen made no library"; exit 1; }
+	@mv build/controller/.so $@
+
 # Load step at the typical corner
 main: all
 	signoff sim $(CONFIG) load_step --corner typical

@@ -42,6 +42,7 @@ def main():
     arguments = parser.parse_args()
 
     def body():
+        wave.check_log(wave.run_file("run.log"))
         efficiency, ripple = measure(wave.run_file("efficiency.txt"), arguments.start, arguments.stop)
         wave.emit("efficiency_pct", efficiency)
         wave.emit("vout_pp_mv", ripple)

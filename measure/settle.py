@@ -23,7 +23,11 @@ def main():
     parser.add_argument("--release", type=float, required=True, help="power-down release, s")
     parser.add_argument("--hold", type=float, required=True, help="least time in band at the end, s")
     arguments = parser.parse_args()
-    wave.main(lambda: wave.emit("settle_us", measure(wave.run_file("wake_up.txt"), arguments.release, arguments.hold)))
+    def body():
+        wave.check_log(wave.run_file("run.log"))
+        wave.emit("settle_us", measure(wave.run_file("wake_up.txt"), arguments.release, arguments.hold))
+
+    wave.main(body)
 
 
 if __name__ == "__main__":

@@ -25,8 +25,12 @@ def main():
     parser.add_argument("--stop", type=float, required=True)
     arguments = parser.parse_args()
     name, scale = UNITS[arguments.bench]
-    path = wave.run_file(f"{arguments.bench}.txt")
-    wave.main(lambda: wave.emit(name, scale * measure(path, arguments.start, arguments.stop)))
+
+    def body():
+        wave.check_log(wave.run_file("run.log"))
+        wave.emit(name, scale * measure(wave.run_file(f"{arguments.bench}.txt"), arguments.start, arguments.stop))
+
+    wave.main(body)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,21 @@ def run_file(name):
     return os.path.join(folder, name)
 
 
+# ngspice carries on after these, so a figure alone would not show them
+FATAL_LOG_LINES = ("failed to load simulation binary",)
+
+
+def check_log(path):
+    """Fail on a run log that shows the controller never ran."""
+    if not os.path.isfile(path):
+        raise WaveError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            for text in FATAL_LOG_LINES:
+                if text in line:
+                    raise WaveError(f"{path}:{number}: {line.strip()}")
+
+
 def emit(name, value):
     """Print one figure the way signoff reads it."""
     if value is None or not math.isfinite(value):

@@ -71,6 +71,34 @@ class BandTest(unittest.TestCase):
             os.remove(path)
 
 
+    def test_required_logic_level(self):
+        print("a window is judged only where the named enable is high at the given time")
+        columns = {"v(vout)": lambda t: 0.35, "en1c": lambda t: 1.2 if t > 50 * US else 0.0}
+        path = wavefile.write(columns, wavefile.grid(70 * US, 0.1 * US))
+        try:
+            self.assertAlmostEqual(band.measure(path, 52 * US, 70 * US, "en1c", 55 * US)[1], 0.35)
+            with self.assertRaises(wave.WaveError):
+                band.measure(path, 52 * US, 70 * US, "en1c", 45 * US)
+        finally:
+            os.remove(path)
+
+
+class LogTest(unittest.TestCase):
+    def test_controller_that_never_loaded_fails(self):
+        print("a run log in which d_cosim could not load the controller fails")
+        with self.assertRaises(wave.WaveError):
+            wave.check_log(os.path.join(CASES, "run_log_no_controller.txt"))
+
+    def test_clean_log_passes(self):
+        print("a run log without that message passes")
+        wave.check_log(os.path.join(CASES, "run_log_clean.txt"))
+
+    def test_missing_log_fails(self):
+        print("a missing run log fails")
+        with self.assertRaises(wave.WaveError):
+            wave.check_log(os.path.join(CASES, "no_such_log.txt"))
+
+
 class SettleTest(unittest.TestCase):
     def run_settle(self, vout, stop=60 * US, hold=10 * US):
         path = wavefile.write({"v(vout)": vout}, wavefile.grid(stop, 0.01 * US))

@@ -1,0 +1,42 @@
+* bias start-up from power-down release and from a supply ramp
+
+* supply the released bias through an ammeter, ramp the second one
+vsup vin 0 {vdd}
+vbiasi vin vinb 0
+vramp vr 0 pwl(0 0 1u 0 3u {vdd})
+
+* release PD at 2 us with a 10 ns edge through 1 kohm, hold the ramped one on
+vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+rpd pdsrc pd 1k
+rpdr pdr 0 1k
+
+xbias vinb 0 pd vbp vlp bias
+xramp vr 0 pdr vbpr vlpr bias
+
+* load VBP with both comparator tails and probe one of them
+vtail vin tails 0
+xtail1 taild vbp tails vin sg13_lv_pmos w=32u l=1u ng=8
+xtail2 taild vbp vin vin sg13_lv_pmos w=32u l=1u ng=8
+vtaild taild 0 {0.6*vdd}
+vtailr vr tailsr 0
+xtailr1 taildr vbpr tailsr vr sg13_lv_pmos w=32u l=1u ng=8
+xtailr2 taildr vbpr vr vr sg13_lv_pmos w=32u l=1u ng=8
+etaild taildr 0 vr 0 0.6
+
+* load VLP with both power-stage limiters, 150 units each, and measure ILIM
+vlims vin lims 0
+vlim limd 0 {0.6*vdd}
+xlima limd vlp lims vin sg13_lv_pmos w=1u l=1u ng=1 m=150
+xlimb limd vlp lims vin sg13_lv_pmos w=1u l=1u ng=1 m=150
+elimd limdr 0 vr 0 0.6
+xlimra limdr vlpr vr vr sg13_lv_pmos w=1u l=1u ng=1 m=150
+xlimrb limdr vlpr vr vr sg13_lv_pmos w=1u l=1u ng=1 m=150
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(pd) v(vlp) v(vr) v(vlpr) i(vbiasi) i(vtail) i(vtailr) i(vlims)
+tran 2n 20u
+wrdata bias.txt v(vin) v(pd) v(vlp) v(vr) v(vlpr) i(vbiasi) i(vtail) i(vtailr) i(vlims)
+.endc
+.end

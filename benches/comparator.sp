@@ -1,0 +1,97 @@
+* comparator trip points, hysteresis, offset and delay at Vref 350, 400 and 500 mV
+
+* power the bias and the comparators, release PD at 0.1 us
+vsup vin 0 {vdd}
+vlogic vlogic 0 {vdd}
+vpd pdsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
+rpd pdsrc pd 1k
+xbias vin 0 pd vbp vlp bias
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+
+* give each reference level its own comparator, INN from a source through 10 kohm
+vref350 ref350 0 {0.35 + 0}
+rref350 ref350 inp350 10k
+vinn350 innsrc350 0 pwl(0 0.38 1 0.38)
+rinn350 innsrc350 inn350 10k
+xcmp350 vin 0 vbp en inp350 inn350 out350 comparator
+xinv350 outb350 out350 vlogic 0 sg13g2_inv_1
+xwire350 out350 0 cparasitic C=3f
+
+* measure the supply current of the 400 mV comparator
+vref400 ref400 0 {0.4 + 0}
+rref400 ref400 inp400 10k
+vinn400 innsrc400 0 pwl(0 0.43 1 0.43)
+rinn400 innsrc400 inn400 10k
+vsup400 vin vin400 0
+xcmp400 vin400 0 vbp en inp400 inn400 out400 comparator
+xinv400 outb400 out400 vlogic 0 sg13g2_inv_1
+xwire400 out400 0 cparasitic C=3f
+
+vref500 ref500 0 {0.5 + 0}
+rref500 ref500 inp500 10k
+vinn500 innsrc500 0 pwl(0 0.53 1 0.53)
+rinn500 innsrc500 inn500 10k
+xcmp500 vin 0 vbp en inp500 inn500 out500 comparator
+xinv500 outb500 out500 vlogic 0 sg13g2_inv_1
+xwire500 out500 0 cparasitic C=3f
+
+* mark the stimulus phases for the post script: 1 and 2 trip ramps, 3 and 4 delay steps
+vphase phase 0 pwl(0 0 1 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* time the bias start, two 50 mV ramps at 3 mV/us, then steps with 5 ns edges
+let tstart = 4u
+let tramp = 16.7u
+let tdown = tstart + tramp
+let tup = tdown + tramp
+let tpause = tup + 0.2u
+let tmove = tpause + 0.1u
+let tstep1 = tpause + 1u
+let tstep2 = tstep1 + 1u
+let tend = tstep2 + 1u
+let edge = 5n
+let tstep1e = tstep1 + edge
+let tstep2e = tstep2 + edge
+let tdowne = tdown + 1p
+let tupe = tup + 1p
+let tstep1p = tstep1 + 1p
+let tstep2p = tstep2 + 1p
+alter vphase pwl = [ 0 0 $&tstart 0 $&tstart 1 $&tdown 1 $&tdowne 2 $&tup 2 $&tupe 0 $&tstep1 0 $&tstep1p 3 $&tstep2 3 $&tstep2p 4 $&tend 4 ]
+
+* ramp each INN, holding the steps at a placeholder until the trip points are known
+foreach level 350 400 500
+  let ref = $level / 1000
+  let top = ref + 0.025
+  let bottom = ref - 0.025
+  alter vinn$level pwl = [ 0 $&top $&tstart $&top $&tdown $&bottom $&tup $&top $&tend $&top ]
+end
+
+* run the ramps and take the trip points
+save v(vin) v(phase) i(vsup400) v(inp350) v(inn350) v(out350) v(inp400) v(inn400) v(out400) v(inp500) v(inn500) v(out500)
+stop when time > $&tpause
+tran 2n $&tend
+let vhalf = v(vin)[0] / 2
+foreach level 350 400 500
+  meas tran low$level find v(inn$level) when v(out$level)=$&vhalf rise=1 from=$&tstart to=$&tup
+  meas tran high$level find v(inn$level) when v(out$level)=$&vhalf fall=1 from=$&tdown to=$&tup
+end
+
+* step 20 mV beyond each trip point and finish the run
+foreach level 350 400 500
+  let ref = $level / 1000
+  let top = ref + 0.025
+  let bottom = ref - 0.025
+  let above = high$level + 0.02
+  let below = low$level - 0.02
+  alter vinn$level pwl = [ 0 $&top $&tstart $&top $&tdown $&bottom $&tup $&top $&tpause $&top $&tmove $&above $&tstep1 $&above $&tstep1e $&below $&tstep2 $&below $&tstep2e $&above $&tend $&above ]
+end
+delete all
+resume
+
+wrdata comparator.txt v(vin) v(phase) i(vsup400) v(inp350) v(inn350) v(out350) v(inp400) v(inn400) v(out400) v(inp500) v(inn500) v(out500)
+.endc
+.end
