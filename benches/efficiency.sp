@@ -25,7 +25,7 @@ xdut vin 0 vout vref pd clk vlogic sc_converter
 set wr_singlescale
 set wr_vecnames
 save v(vin) i(vin) v(vout) i(vmeter) v(xdut.en1d) v(xdut.en2g)
-tran 2n 60u
+tran 2n 70u
 let en1d = v(xdut.en1d)
 let en2g = v(xdut.en2g)
 wrdata efficiency.txt v(vin) i(vin) v(vout) i(vmeter) en1d en2g

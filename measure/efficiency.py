@@ -8,22 +8,31 @@ from measure import signal, wave
 HALF_ENABLES = ("en1d", "en2g")
 
 
-def ratio_is_half(waves, start, stop):
+def half_since(waves):
+    """Time from which the stage stays at 1/2 to the end of the run."""
     time = wave.column(waves, "time")
     supply = wave.column(waves, "v(vin)")
-    for name in HALF_ENABLES:
-        level = wave.column(waves, name)
-        for t, value, vin in zip(time, level, supply):
-            if start <= t <= stop and value < 0.5 * vin:
-                return False
-    return True
+    levels = [wave.column(waves, name) for name in HALF_ENABLES]
+    since = None
+    for index, t in enumerate(time):
+        at_half = all(level[index] > 0.5 * supply[index] for level in levels)
+        if not at_half:
+            since = None
+        elif since is None:
+            since = t
+    if since is None:
+        raise wave.WaveError("the stage is not at 1/2 at the end of the run")
+    return since
 
 
-def measure(path, start, stop):
+def measure(path, settle, least):
+    """Efficiency in percent and ripple in mV from settle after the return to 1/2 to the end."""
     waves = wave.read(path)
-    if not ratio_is_half(waves, start, stop):
-        raise wave.WaveError("the stage is not at 1/2 throughout the window")
     time = wave.column(waves, "time")
+    start = half_since(waves) + settle
+    stop = time[-1]
+    if stop - start < least:
+        raise wave.WaveError(f"only {(stop - start) * 1e6:.2f} us at 1/2 after settling, less than {least * 1e6:g} us")
     vin = wave.column(waves, "v(vin)")
     vout = wave.column(waves, "v(vout)")
     # the input source reads negative while it delivers, the load meter positive
@@ -37,13 +46,13 @@ def measure(path, start, stop):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--start", type=float, required=True)
-    parser.add_argument("--stop", type=float, required=True)
+    parser.add_argument("--settle", type=float, required=True, help="wait after the return to 1/2, s")
+    parser.add_argument("--least", type=float, required=True, help="shortest window that is judged, s")
     arguments = parser.parse_args()
 
     def body():
         wave.check_log(wave.run_file("run.log"))
-        efficiency, ripple = measure(wave.run_file("efficiency.txt"), arguments.start, arguments.stop)
+        efficiency, ripple = measure(wave.run_file("efficiency.txt"), arguments.settle, arguments.least)
         wave.emit("efficiency_pct", efficiency)
         wave.emit("vout_pp_mv", ripple)
 

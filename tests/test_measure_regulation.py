@@ -160,31 +160,45 @@ class EfficiencyTest(unittest.TestCase):
     def columns(self, en2g):
         return {
             "v(vin)": lambda t: 1.0,
-            "i(vin)": lambda t: -4.8e-6,
+            "i(vin)": lambda t: -4.8e-6 if t > 6 * US else -9e-6,
             "v(vout)": lambda t: 0.4 + (0.01 if (t % (2 * US)) < 1 * US else -0.01),
             "i(vmeter)": lambda t: 6e-6,
             "en1d": lambda t: 1.0,
             "en2g": en2g,
         }
 
-    def test_known_efficiency_and_ripple(self):
-        print("2.4 uW out of 4.8 uW in is 50%, with 20 mV of ripple")
-        path = wavefile.write(self.columns(lambda t: 1.0), wavefile.grid(20 * US, 0.05 * US))
+    def run_efficiency(self, en2g, least=8 * US):
+        path = wavefile.write(self.columns(en2g), wavefile.grid(20 * US, 0.05 * US))
         try:
-            value, ripple = efficiency.measure(path, 2 * US, 18 * US)
-            self.assertAlmostEqual(value, 50.0, delta=0.1)
-            self.assertAlmostEqual(ripple, 20.0, delta=0.5)
+            return efficiency.measure(path, 1 * US, least)
         finally:
             os.remove(path)
 
-    def test_other_ratio_fails(self):
-        print("a window that is not all at 1/2 fails")
-        path = wavefile.write(self.columns(lambda t: 0.0 if t < 5 * US else 1.0), wavefile.grid(20 * US, 0.05 * US))
-        try:
-            with self.assertRaises(wave.WaveError):
-                efficiency.measure(path, 2 * US, 18 * US)
-        finally:
-            os.remove(path)
+    def test_known_efficiency_and_ripple(self):
+        print("2.4 uW out of 4.8 uW in after the return to 1/2 at 5 us is 50%, with 20 mV of ripple")
+        value, ripple = self.run_efficiency(lambda t: 1.0 if t > 5 * US else 0.0)
+        self.assertAlmostEqual(value, 50.0, delta=0.1)
+        self.assertAlmostEqual(ripple, 20.0, delta=0.5)
+
+    def test_window_follows_the_last_return(self):
+        print("a second spell away from 1/2 moves the window past it")
+        value, _ = self.run_efficiency(lambda t: 0.0 if t < 2 * US or 4 * US < t < 5 * US else 1.0)
+        self.assertAlmostEqual(value, 50.0, delta=0.1)
+
+    def test_early_window_counts_the_higher_input(self):
+        print("a return at 1 us takes in the 9 uA input before 6 us and reads lower")
+        value, _ = self.run_efficiency(lambda t: 1.0 if t > 1 * US else 0.0)
+        self.assertLess(value, 45.0)
+
+    def test_never_at_half_fails(self):
+        print("a run that ends away from 1/2 fails")
+        with self.assertRaises(wave.WaveError):
+            self.run_efficiency(lambda t: 1.0 if t < 15 * US else 0.0)
+
+    def test_short_window_fails(self):
+        print("a return too late to leave the least window fails")
+        with self.assertRaises(wave.WaveError):
+            self.run_efficiency(lambda t: 1.0 if t > 14 * US else 0.0)
 
 
 if __name__ == "__main__":
