@@ -1,4 +1,4 @@
-Vref 350 mV at Vin 1.2 V, two steps down to 1/3 at no load, then 9 uA
+Vref 350 mV at Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA
 .include $ROOT/spice/sc_converter.spice
 .include $ROOT/benches/include/controller.spice
 .include $ROOT/benches/include/load.spice
@@ -13,9 +13,9 @@ vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rpd pdsource pd 1k
 xsources clk vref clock_reference level=0.35
 
-* no load until the stage has reached 1/3
+* A light load lets the loop-gated precharge run, so the stage can reach 1/3
 vfeed feedsupply 0 {1.2 + 0}
-iload feedsupply feed pwl(0 0 55u 0 55.05u 9u)
+iload feedsupply feed pwl(0 3u 68u 3u 68.05u 9u)
 xload meter 0 feed load_sink
 vmeter vout meter 0
 
@@ -25,7 +25,7 @@ xdut vin 0 vout vref pd clk vlogic sc_converter
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.en1c) v(xdut.en2h)
-tran 2n 75u
+tran 2n 84u
 let en1c = v(xdut.en1c)
 let en2h = v(xdut.en2h)
 wrdata third.txt v(vout) en1c en2h

@@ -233,13 +233,14 @@ module controller (
                 end
             end
 
-            // Run CF1 alone until the sampled CMP falls, or step up under a heavy load
+            // Run CF1 alone until the sampled CMP falls or four full cycles show
+            // a load that CF1 alone cannot carry; either way the whole 1/2 set follows,
+            // because a step to 2/3 here returns at the next idle window and never settles
             SOLO: begin
-                if (step_up) begin
-                    ratio_next = TWO_THIRDS;
-                    state_next = CHANGE_OUT;
-                end else if (fell) begin
+                if (step_up || fell) begin
                     state_next  = REGULATE;
+                    clean_next  = 1'b1;
+                    full_next   = 2'd0;
                     window_next = 7'd0;
                     runs_next   = 6'd0;
                 end

@@ -96,7 +96,7 @@ The ratio steps down after an idle window of 128 quarters in which at most 48 ra
 
 Every ratio change holds RUN low for two quarters. The old set stays through the first quarter, the new set is loaded at the edge between them, and PHI is already high for P1 when RUN rises. No switch of the old set can then overlap one of the new set.
 
-After a step down from 2/3 to 1/2 the stage first runs six loop-gated cycles with the precharge set (12 running quarters of P1), then runs CF1 alone until the sampled CMP next falls, and then loads the whole 1/2 set without a RUN pause, because the smaller sets are parts of it. The idle window and the step-down check are stopped through both stages, so a second step down can never cut them short. The step up is also stopped during the precharge, since its cycles deliver no P2 charge and always run. It is counted again from zero in the CF1-alone stage, so that a load that CF1 alone cannot carry steps the stage up to 2/3 instead of holding it there.
+After a step down from 2/3 to 1/2 the stage first runs six loop-gated cycles with the precharge set (12 running quarters of P1), then runs CF1 alone until the sampled CMP next falls, and then loads the whole 1/2 set without a RUN pause, because the smaller sets are parts of it. The idle window and the step-down check are stopped through both stages, so a second step down can never cut them short. The step up is also stopped during the precharge, since its cycles deliver no P2 charge and always run. In the CF1-alone stage four full cycles in a row show a load that CF1 alone cannot carry, and the whole 1/2 set is then loaded at once, as when CMP falls.
 
 Wake-up
 -------
@@ -246,3 +246,6 @@ d_cosim reported its time ahead of ngspice
 
 A missing library is only a message
    When d_cosim cannot load its library it prints "d_cosim failed to load simulation binary" and ngspice carries on with every output low. The smoke script fails on that message, and a deck that expects the controller to stay off (for example in power-down) cannot tell the difference by its figures alone.
+
+The stage went back to 2/3 after every step down at the slow corner
+   At 6 µA and the slow corner CF1 alone runs about half of the time, so four full cycles came before CMP fell and the CF1-alone stage stepped the stage up to 2/3. The next idle window brought it back to 1/2 and the same happened again, so the efficiency bench never saw 1/2. Four full cycles in the CF1-alone stage now load the whole 1/2 set, and only a load that 1/2 cannot carry steps the stage up from there.
