@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller main test unit clean
+.PHONY: all netlists controller main test unit smoke clean
 
 all: netlists controller
 
@@ -51,7 +51,11 @@ main: all
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-test: all unit
+# Controller sequence through d_cosim at the typical corner
+smoke: controller
+	$(PYTHON) tests/controller_smoke.py build/smoke --corner typical
+
+test: all unit smoke
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
