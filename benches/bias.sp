@@ -10,8 +10,8 @@ vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd pdsrc pd 1k
 rpdr pdr 0 1k
 
-xbias vinb 0 pd vbp vlp bias
-xramp vr 0 pdr vbpr vlpr bias
+xbias vinb 0 pd vbp vlp vlc bias
+xramp vr 0 pdr vbpr vlpr vlcr bias
 
 * load VBP with both comparator tails and probe one of them
 vtail vin tails 0
@@ -23,20 +23,24 @@ xtailr1 taildr vbpr tailsr vr sg13_lv_pmos w=32u l=1u ng=8
 xtailr2 taildr vbpr vr vr sg13_lv_pmos w=32u l=1u ng=8
 etaild taildr 0 vr 0 0.6
 
-* load VLP with both power-stage limiters, 150 units each, and measure ILIM
+* load VLP and VLC with both power-stage limiters and their cascodes, and measure ILIM
 vlims vin lims 0
 vlim limd 0 {0.6*vdd}
-xlima limd vlp lims vin sg13_lv_pmos w=1u l=1u ng=1 m=150
-xlimb limd vlp lims vin sg13_lv_pmos w=1u l=1u ng=1 m=150
+xlima la vlp lims vin sg13_lv_pmos w=150u l=0.5u ng=150
+xcasa limd vlc la vin sg13_lv_pmos w=45u l=0.25u ng=150
+xlimb lb vlp lims vin sg13_lv_pmos w=150u l=0.5u ng=150
+xcasb limd vlc lb vin sg13_lv_pmos w=45u l=0.25u ng=150
 elimd limdr 0 vr 0 0.6
-xlimra limdr vlpr vr vr sg13_lv_pmos w=1u l=1u ng=1 m=150
-xlimrb limdr vlpr vr vr sg13_lv_pmos w=1u l=1u ng=1 m=150
+xlimra lra vlpr vr vr sg13_lv_pmos w=150u l=0.5u ng=150
+xcasra limdr vlcr lra vr sg13_lv_pmos w=45u l=0.25u ng=150
+xlimrb lrb vlpr vr vr sg13_lv_pmos w=150u l=0.5u ng=150
+xcasrb limdr vlcr lrb vr sg13_lv_pmos w=45u l=0.25u ng=150
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(pd) v(vlp) v(vr) v(vlpr) i(vbiasi) i(vtail) i(vtailr) i(vlims)
+save v(vin) v(pd) v(vlp) v(vlc) v(vr) v(vlpr) v(vlcr) i(vbiasi) i(vtail) i(vtailr) i(vlims)
 tran 2n 20u
-wrdata bias.txt v(vin) v(pd) v(vlp) v(vr) v(vlpr) i(vbiasi) i(vtail) i(vtailr) i(vlims)
+wrdata bias.txt v(vin) v(pd) v(vlp) v(vlc) v(vr) v(vlpr) v(vlcr) i(vbiasi) i(vtail) i(vtailr) i(vlims)
 .endc
 .end

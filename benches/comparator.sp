@@ -5,7 +5,7 @@ vsup vin 0 {vdd}
 vlogic vlogic 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
 rpd pdsrc pd 1k
-xbias vin 0 pd vbp vlp bias
+xbias vin 0 pd vbp vlp vlc bias
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 
@@ -43,9 +43,9 @@ vphase phase 0 pwl(0 0 1 0)
 set wr_singlescale
 set wr_vecnames
 
-* time the bias start, two 50 mV ramps at 3 mV/us, then steps with 5 ns edges
+* time the bias start, two 60 mV ramps at 3 mV/us, then steps with 5 ns edges
 let tstart = 4u
-let tramp = 16.7u
+let tramp = 20u
 let tdown = tstart + tramp
 let tup = tdown + tramp
 let tpause = tup + 0.2u
@@ -54,19 +54,24 @@ let tstep1 = tpause + 1u
 let tstep2 = tstep1 + 1u
 let tend = tstep2 + 1u
 let edge = 5n
-let tstep1e = tstep1 + edge
-let tstep2e = tstep2 + edge
-let tdowne = tdown + 1p
-let tupe = tup + 1p
-let tstep1p = tstep1 + 1p
-let tstep2p = tstep2 + 1p
-alter vphase pwl = [ 0 0 $&tstart 0 $&tstart 1 $&tdown 1 $&tdowne 2 $&tup 2 $&tupe 0 $&tstep1 0 $&tstep1p 3 $&tstep2 3 $&tstep2p 4 $&tend 4 ]
+let tstep1s = tstep1 + edge
+let tstep2s = tstep2 + edge
 
-* ramp each INN, holding the steps at a placeholder until the trip points are known
+* raise the phase marker only, with 1 ns edges that end as each stimulus segment starts,
+* so that no edge passes through another phase and no phase ends inside a step of INN
+let tstart0 = tstart - 1n
+let tdown0 = tdown - 1n
+let tstep10 = tstep1 - 1n
+let tstep20 = tstep2 - 1n
+alter vphase pwl = [ 0 0 $&tstart0 0 $&tstart 1 $&tdown0 1 $&tdown 2 $&tstep10 2 $&tstep1 3 $&tstep20 3 $&tstep2 4 $&tend 4 ]
+
+* ramp each INN 30 mV either side of the designed trip centre, 6 mV below INP
+* hold the steps at a placeholder until the trip points are known
+let shift = -0.006
 foreach level 350 400 500
-  let ref = $level / 1000
-  let top = ref + 0.025
-  let bottom = ref - 0.025
+  let centre = $level / 1000 + shift
+  let top = centre + 0.03
+  let bottom = centre - 0.03
   alter vinn$level pwl = [ 0 $&top $&tstart $&top $&tdown $&bottom $&tup $&top $&tend $&top ]
 end
 
@@ -82,12 +87,12 @@ end
 
 * step 20 mV beyond each trip point and finish the run
 foreach level 350 400 500
-  let ref = $level / 1000
-  let top = ref + 0.025
-  let bottom = ref - 0.025
+  let centre = $level / 1000 + shift
+  let top = centre + 0.03
+  let bottom = centre - 0.03
   let above = high$level + 0.02
   let below = low$level - 0.02
-  alter vinn$level pwl = [ 0 $&top $&tstart $&top $&tdown $&bottom $&tup $&top $&tpause $&top $&tmove $&above $&tstep1 $&above $&tstep1e $&below $&tstep2 $&below $&tstep2e $&above $&tend $&above ]
+  alter vinn$level pwl = [ 0 $&top $&tstart $&top $&tdown $&bottom $&tup $&top $&tpause $&top $&tmove $&above $&tstep1 $&above $&tstep1s $&below $&tstep2 $&below $&tstep2s $&above $&tend $&above ]
 end
 delete all
 resume

@@ -21,7 +21,7 @@ rpd pdsource pd 1k
 rdisch disch 0 1k
 
 * bias, with the two comparator tails on VBP
-xbias vin 0 pd vbp vlp bias
+xbias vin 0 pd vbp vlp vlc bias
 xtail1 0 vbp vin vin sg13_lv_pmos w=16u l=1u ng=4
 xtail2 0 vbp vin vin sg13_lv_pmos w=16u l=1u ng=4
 
@@ -97,7 +97,7 @@ xo2i en2i d2i vlogic 0 output_cell
 
 * converter stage
 xnonoverlap vin 0 phi run cmp p1 p1b p2 p2b nonoverlap
-xcore vin 0 vout vlp p1 p1b p2 p2b pd disch
+xcore vin 0 vout vlp vlc p1 p1b p2 p2b pd disch
 + en1a en1b en1c en1d en1e en1f en1g en1h en1i
 + en2a en2b en2c en2d en2e en2f en2g en2h en2i power_core
 
@@ -111,8 +111,8 @@ vmark mark 0 pwl(0 0 6.8u 0 6.801u 1 8.5u 1 8.501u 0 12u 0 12.001u 2 13.7u 2 13.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(mark) v(p1) i(vout) v(vlp) v(vin)
+save v(mark) v(p1) i(vout) v(vlp) v(vlc) v(vin)
 tran 0.5n 35.7u
-wrdata core.txt v(mark) v(p1) i(vout) v(vlp) v(vin)
+wrdata core.txt v(mark) v(p1) i(vout) v(vlp) v(vlc) v(vin)
 .endc
 .end

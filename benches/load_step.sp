@@ -13,9 +13,9 @@ vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rpd pdsource pd 1k
 xsources clk vref clock_reference level=0.4
 
-* load steps after the wake-up and the step down from 2/3
+* load steps once the wake-up has settled at every corner
 vfeed feedsupply 0 {1.2 + 0}
-iload feedsupply feed pwl(0 0 31u 0 31.05u 6u 46u 6u 46.05u 9u 61u 9u 61.05u 6u)
+iload feedsupply feed pwl(0 0 39u 0 39.05u 6u 54u 6u 54.05u 9u 69u 9u 69.05u 6u)
 xload meter 0 feed load_sink
 vmeter vout meter 0
 
@@ -25,7 +25,7 @@ xdut vin 0 vout vref pd clk vlogic sc_converter
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 2n 76u
+tran 2n 84u
 wrdata load_step.txt v(vout)
 .endc
 .end

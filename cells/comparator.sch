@@ -27,36 +27,37 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=NT0}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=NT}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {own well, weak inversion} 1660 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=1u w=9.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {own well, weak inversion, 1.225 x M6 so both trips sit 6 mV below INP (n UT ln 1.225)} 1660 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=NT}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=A}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=NT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M6 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same finger count as M5} 2060 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=NT}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=B}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=NT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M7 l=1.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode load} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M7 l=1.68u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load, 1 um2 for offset} 60 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=A}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=A}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=SA}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=M8 l=1.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode load} 460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=M8 l=1.68u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load, 1 um2 for offset} 460 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 230 0 0 {name=l29 lab=B}
 C {lab_pin.sym} 380 260 0 0 {name=l30 lab=B}
 C {lab_pin.sym} 420 290 0 0 {name=l31 lab=SB}
 C {lab_pin.sym} 420 260 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=M9 l=1.4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.4 x diode, about 15 mV hysteresis} 860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=M9 l=1u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shorter than the diode, so that the hysteresis holds 13 to 17 mV over corners} 860 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 230 0 0 {name=l33 lab=A}
 C {lab_pin.sym} 780 260 0 0 {name=l34 lab=B}
 C {lab_pin.sym} 820 290 0 0 {name=l35 lab=SC}
 C {lab_pin.sym} 820 260 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=M10 l=1.4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=M10 l=1u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l37 lab=B}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=A}
 C {lab_pin.sym} 1220 290 0 0 {name=l39 lab=SD}
@@ -76,13 +77,13 @@ C {sg13g2_pr/rppd.sym} 400 520 0 0 {name=R4 w=0.5u l=32u model=rppd body=VSS spi
 C {lab_pin.sym} 400 490 0 0 {name=l47 lab=SD}
 C {lab_pin.sym} 400 550 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M11 l=1.4u w=0.175u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.35 x the A load} 860 450 0 0 0.2 0.2 {}
+T {0.35 x the diode W/L on A} 860 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 490 0 0 {name=l49 lab=NM}
 C {lab_pin.sym} 780 520 0 0 {name=l50 lab=A}
 C {lab_pin.sym} 820 550 0 0 {name=l51 lab=SE}
 C {lab_pin.sym} 820 520 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=M12 l=1.4u w=0.175u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.35 x the B load} 1260 450 0 0 0.2 0.2 {}
+T {0.35 x the diode W/L on B} 1260 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 490 0 0 {name=l53 lab=Y}
 C {lab_pin.sym} 1180 520 0 0 {name=l54 lab=B}
 C {lab_pin.sym} 1220 550 0 0 {name=l55 lab=SF}

@@ -3,7 +3,7 @@
 from measure import wave
 
 TAIL_TOLERANCE = 0.10
-VLP_TOLERANCE = 0.010
+LEVEL_TOLERANCE = 0.010
 FLAT_WINDOW = 2e-6
 PD_MARGIN = 0.1e-6
 
@@ -50,15 +50,16 @@ def settle_time(times, values, final, tolerance, start):
     return max(time - start, 0.0)
 
 
-def start_up(times, tail, vlp, start):
-    """Later of the tail (10% of final) and VLP (10 mV) settling times after start."""
+def start_up(times, tail, vlp, vlc, start):
+    """Latest of the tail (10% of final), VLP and VLC (10 mV each) settling times after start."""
     tail_final = final_value(times, tail, TAIL_TOLERANCE * abs(tail[-1]), "tail current")
     if abs(tail_final) < 1e-12:
         raise wave.WaveError("tail current is zero at the end, bias never started")
-    vlp_final = final_value(times, vlp, VLP_TOLERANCE, "VLP")
-    tail_time = settle_time(times, tail, tail_final, TAIL_TOLERANCE * abs(tail_final), start)
-    vlp_time = settle_time(times, vlp, vlp_final, VLP_TOLERANCE, start)
-    return max(tail_time, vlp_time)
+    settled = [settle_time(times, tail, tail_final, TAIL_TOLERANCE * abs(tail_final), start)]
+    for values, label in ((vlp, "VLP"), (vlc, "VLC")):
+        final = final_value(times, values, LEVEL_TOLERANCE, label)
+        settled.append(settle_time(times, values, final, LEVEL_TOLERANCE, start))
+    return max(settled)
 
 
 def measure():
@@ -73,8 +74,10 @@ def measure():
     ramp_done = crossing(times, ramp, 0.9 * ramp[-1], rising=True)
 
     # time both start-ups
-    release_time = start_up(times, wave.column(waves, "i(vtail)"), wave.column(waves, "v(vlp)"), release)
-    ramp_time = start_up(times, wave.column(waves, "i(vtailr)"), wave.column(waves, "v(vlpr)"), ramp_done)
+    release_time = start_up(times, wave.column(waves, "i(vtail)"), wave.column(waves, "v(vlp)"),
+                            wave.column(waves, "v(vlc)"), release)
+    ramp_time = start_up(times, wave.column(waves, "i(vtailr)"), wave.column(waves, "v(vlpr)"),
+                         wave.column(waves, "v(vlcr)"), ramp_done)
     wave.emit("startup_us", release_time * 1e6)
     wave.emit("ramp_startup_us", ramp_time * 1e6)
 
@@ -88,6 +91,7 @@ def measure():
     wave.emit("itail_na", wave.column(waves, "i(vtail)")[-1] * 1e9)
     wave.emit("ilim_ua", wave.column(waves, "i(vlims)")[-1] / 2 * 1e6)
     wave.emit("vlp_mv", wave.column(waves, "v(vlp)")[-1] * 1e3)
+    wave.emit("vlc_mv", wave.column(waves, "v(vlc)")[-1] * 1e3)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 .subckt sc_converter VIN VSS VOUT VREF PD CLK VLOGIC
 
 * bias and comparators
-xbias VIN VSS PD vbp vlp bias
+xbias VIN VSS PD vbp vlp vlc bias
 xcmp_main VIN VSS vbp active VREF VOUT cmp comparator
 
 * ratio check
@@ -17,7 +17,7 @@ xcontroller VLOGIC VSS CLK PD cmp chk phi run check tapsel active disch
 
 * phases and power stage
 xnonoverlap VIN VSS phi run cmp p1 p1b p2 p2b nonoverlap
-xcore VIN VSS VOUT vlp p1 p1b p2 p2b PD disch
+xcore VIN VSS VOUT vlp vlc p1 p1b p2 p2b PD disch
 + en1a en1b en1c en1d en1e en1f en1g en1h en1i
 + en2a en2b en2c en2d en2e en2f en2g en2h en2i power_core
 

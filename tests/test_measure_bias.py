@@ -10,7 +10,7 @@ import unittest
 from measure import bias, wave
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-COLUMNS = ["time", "v(vin)", "v(pd)", "v(vlp)", "v(vr)", "v(vlpr)",
+COLUMNS = ["time", "v(vin)", "v(pd)", "v(vlp)", "v(vlc)", "v(vr)", "v(vlpr)", "v(vlcr)",
            "i(vbiasi)", "i(vtail)", "i(vtailr)", "i(vlims)"]
 RELEASE = 2e-6
 RAMP_END = 3e-6
@@ -25,8 +25,11 @@ def approach(time, start, initial, final, tau):
     return final + (initial - final) * math.exp(-(time - start) / tau)
 
 
-def waves(tail_tau, vlp_tau, ramp_tail_tau=0.4e-6, ramp_vlp_tau=0.2e-6, pd_falls=True):
-    """Synthetic bias run: PD released at 2 us, Vin ramped to 1 V by 3 us."""
+def waves(tail_tau, vlp_tau, ramp_tail_tau=0.4e-6, ramp_vlp_tau=0.2e-6, pd_falls=True, vlc_tau=0.2e-6):
+    """Synthetic bias run: PD released at 2 us, Vin ramped to 1 V by 3 us.
+
+    VLC settles 0.15 V below VLP, by default sooner than the tail and VLP.
+    """
     rows = []
     count = int(round(STOP / STEP))
     ramp_ready = RAMP_END - 0.2e-6
@@ -37,8 +40,10 @@ def waves(tail_tau, vlp_tau, ramp_tail_tau=0.4e-6, ramp_vlp_tau=0.2e-6, pd_falls
         rows.append([
             time, 1.0, pd,
             approach(time, RELEASE, 1.0, 0.65, vlp_tau),
+            approach(time, RELEASE, 1.0, 0.50, vlc_tau),
             ramp,
             approach(time, ramp_ready, 0.9, 0.65, ramp_vlp_tau),
+            approach(time, ramp_ready, 0.9, 0.50, ramp_vlp_tau),
             5e-9 if time < RELEASE else 0.22e-6,
             approach(time, RELEASE, 0.0, 400e-9, tail_tau),
             approach(time, ramp_ready, 0.0, 400e-9, ramp_tail_tau),
@@ -119,6 +124,15 @@ class StartUp(unittest.TestCase):
         print(f"\n  startup_us {figures['startup_us']:.4f}, expected {expected:.4f}")
         self.assertAlmostEqual(figures["startup_us"], expected, delta=0.01)
 
+    def test_vlc_later(self):
+        """startup_us follows VLC (10 mV band, 0.5 V step) when VLC settles last"""
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, waves(tail_tau=0.3e-6, vlp_tau=0.3e-6, vlc_tau=0.6e-6))
+            figures = run(folder)
+        expected = 0.6 * math.log(0.50 / 0.010)
+        print(f"\n  startup_us {figures['startup_us']:.4f}, expected {expected:.4f}")
+        self.assertAlmostEqual(figures["startup_us"], expected, delta=0.01)
+
     def test_ramp_and_currents(self):
         """ramp_startup_us counts from 90% of the ramp, currents keep their units"""
         with tempfile.TemporaryDirectory() as folder:
@@ -133,6 +147,7 @@ class StartUp(unittest.TestCase):
         self.assertAlmostEqual(figures["itail_na"], 400.0, delta=0.1)
         self.assertAlmostEqual(figures["ilim_ua"], 15.0, delta=0.01)
         self.assertAlmostEqual(figures["vlp_mv"], 650.0, delta=0.1)
+        self.assertAlmostEqual(figures["vlc_mv"], 500.0, delta=0.1)
 
 
 class BadInput(unittest.TestCase):
@@ -153,6 +168,21 @@ class BadInput(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             rows = [row[:3] + row[4:] for row in waves(0.3e-6, 0.3e-6)]
             write(folder, rows, COLUMNS[:3] + COLUMNS[4:])
+            with self.assertRaises(wave.WaveError):
+                run(folder)
+
+    def test_missing_vlc(self):
+        """a file without the VLC column fails"""
+        with tempfile.TemporaryDirectory() as folder:
+            rows = [row[:4] + row[5:] for row in waves(0.3e-6, 0.3e-6)]
+            write(folder, rows, COLUMNS[:4] + COLUMNS[5:])
+            with self.assertRaises(wave.WaveError):
+                run(folder)
+
+    def test_vlc_still_moving(self):
+        """a VLC still moving at the end of the run fails"""
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, waves(tail_tau=0.3e-6, vlp_tau=0.3e-6, vlc_tau=5e-6))
             with self.assertRaises(wave.WaveError):
                 run(folder)
 

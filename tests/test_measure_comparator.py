@@ -11,14 +11,15 @@ from measure import comparator, wave
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VIN = 1.0
 START = 4e-6
-DOWN = START + 16.7e-6
-UP = DOWN + 16.7e-6
+DOWN = START + 20e-6
+UP = DOWN + 20e-6
 PAUSE = UP + 0.2e-6
 MOVE = PAUSE + 0.1e-6
 STEP1 = PAUSE + 1e-6
 STEP2 = STEP1 + 1e-6
 END = STEP2 + 1e-6
 EDGE = 5e-9
+SHIFT = -0.006
 
 
 def pwl(points, time):
@@ -38,7 +39,8 @@ class Comparator:
         self.ref = level / 1000
         self.low = self.ref + offset - hysteresis / 2
         self.high = self.ref + offset + hysteresis / 2
-        top, bottom = self.ref + 0.025, self.ref - 0.025
+        centre = self.ref + SHIFT
+        top, bottom = centre + 0.030, centre - 0.030
         above, below = self.high + overdrive, self.low - overdrive
         self.inn = [(0, top), (START, top), (DOWN, bottom), (UP, top), (PAUSE, top), (MOVE, above),
                     (STEP1, above), (STEP1 + EDGE, below), (STEP2, below), (STEP2 + EDGE, above), (END, above)]
@@ -77,7 +79,7 @@ class Comparator:
 def phase(time):
     if START <= time < DOWN:
         return 1.0
-    if DOWN <= time < UP:
+    if DOWN <= time < STEP1:
         return 2.0
     if STEP1 <= time < STEP2:
         return 3.0
@@ -137,9 +139,9 @@ def run(folder):
 
 def standard():
     return {
-        350: Comparator(350, 0.0, 0.015, 50e-9, 70e-9),
-        400: Comparator(400, 0.003, 0.016, 80e-9, 60e-9),
-        500: Comparator(500, -0.002, 0.012, 45e-9, 45e-9),
+        350: Comparator(350, -0.006, 0.015, 50e-9, 70e-9),
+        400: Comparator(400, -0.0055, 0.016, 80e-9, 60e-9),
+        500: Comparator(500, -0.007, 0.012, 45e-9, 45e-9),
     }
 
 
@@ -155,7 +157,16 @@ class Figures(unittest.TestCase):
     def test_offset(self):
         """offset_mv is the trip centre minus Vref at 400 mV, sign kept, printed once"""
         self.assertEqual(len(self.figures["offset_mv"]), 1)
-        self.assertAlmostEqual(self.figures["offset_mv"][0], 3.0, delta=0.01)
+        self.assertAlmostEqual(self.figures["offset_mv"][0], -5.5, delta=0.01)
+
+    def test_offset_above(self):
+        """offset_mv keeps a positive sign for a trip centre above Vref"""
+        units = standard()
+        units[400] = Comparator(400, 0.002, 0.016, 80e-9, 60e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, units)
+            figures = run(folder)
+        self.assertAlmostEqual(figures["offset_mv"][0], 2.0, delta=0.01)
 
     def test_hysteresis(self):
         """hysteresis_mv is the trip distance at each level"""
@@ -211,7 +222,7 @@ class BadInput(unittest.TestCase):
     def test_wrong_overdrive(self):
         """a step that lands 10 mV beyond the trip point fails"""
         units = standard()
-        units[400] = Comparator(400, 0.003, 0.016, 80e-9, 60e-9, overdrive=0.010)
+        units[400] = Comparator(400, -0.0055, 0.016, 80e-9, 60e-9, overdrive=0.010)
         with tempfile.TemporaryDirectory() as folder:
             write(folder, units)
             with self.assertRaises(wave.WaveError):

@@ -1,9 +1,13 @@
 Comparator
 ==========
 
-The comparator (cells/comparator.sch) is a continuous-time PMOS pair with a cross-coupled NMOS load. The pair sits in its own well and runs in weak inversion from a tail of eight bias units (0.4 uA at typical) gated by VBP. Each decision node (A on the INP side, B on the INN side) carries a diode-connected NMOS and the drain of a cross-coupled one 1.4 times wider, which gives about 17 mV of hysteresis at typical. Every load device has an rppd resistor in its source with an IR drop of 30 to 75 mV. The resistors then set the current ratios, so the load devices can be small (0.5 um by 1.4 um) without their mismatch dominating the offset, and the decision nodes stay light enough for the delay row.
+The comparator (cells/comparator.sch) is a continuous-time PMOS pair with a cross-coupled NMOS load. The pair sits in its own well and runs in weak inversion from a tail of eight bias units (0.4 uA at typical) gated by VBP. Each decision node (A on the INP side, B on the INN side) carries a diode-connected NMOS and the drain of a cross-coupled one from the other node. Every load device has an rppd resistor in its source with an IR drop of 30 to 75 mV. The resistors then set the current ratios, so the load devices can stay near 1 um2 without their mismatch dominating the offset, and the decision nodes stay light enough for the delay row.
 
-A differential-to-single-ended stage reads both decision nodes. Two NMOS at 0.35 times the load density, with the same degeneration, mirror the A and B currents, and a small PMOS mirror compares them at node Y, so Y flips where A and B cross. Its current, 0.35 of the tail, is drawn only while A is high (OUT low). An inverter on VIN then drives OUT, which is high when INP is above INN.
+Both trip points are placed below INP by design. The INP device is 1.225 times as wide as the INN device, so the pair balances with INP about n UT ln 1.225 = 6 mV above INN. OUT rises once INN falls 6 mV plus half the hysteresis below INP, and falls once INN comes back to 6 mV less half the hysteresis below INP. In the main comparator (INP = VREF, INN = VOUT) every P2 carries VOUT well past the upper trip point, so the shift centres the regulated ripple on Vref. In the check comparator (INP = TAP, INN = VREF) the tap must exceed Vref by about 6 mV, which makes the check slightly conservative. The shift follows absolute temperature, from 5.8 mV at the slow corner to 6.9 mV at the fast one.
+
+The cross-coupled devices (1 um long) are shorter than the diodes (1.68 um), which keeps the hysteresis nearly independent of the process corner. At 27 C the ss and ff models move it by at most 1.3 mV, and it grows with temperature roughly as UT does (14.7 mV at 0 C and 0.9 V, 17.6 mV at 70 C and 1.2 V, on typical models). At the three corners it lands at 13.4 to 16.5 mV.
+
+A differential-to-single-ended stage reads both decision nodes. Two NMOS with 0.35 of the diode W/L, degenerated in the same proportion, mirror the A and B currents, and a small PMOS mirror compares them at node Y, so Y flips where A and B cross. Its current, 0.35 of the tail, is drawn only while A is high (OUT low). An inverter on VIN then drives OUT, which is high while B is above A.
 
 While EN is low, a PMOS switch opens the tail and a PMOS holds Y at VIN, so OUT is low and no tail current flows. The second stage is then off as well, because the decision nodes fall to VSS.
 
@@ -31,7 +35,7 @@ Ports
      - inputs, common mode 350 to 500 mV
    * - OUT
      - out
-     - high while INP is above INN, rail to rail
+     - rail to rail, rises when INP - INN exceeds 6 mV plus half the hysteresis, falls when it drops below 6 mV less half the hysteresis
 
 Sizes
 -----
@@ -50,17 +54,17 @@ Sizes
      - PMOS 2 / 0.13 um
      - 0.1 mV drop
    * - input pair
-     - PMOS 8 / 1 um, 4 fingers, bulk at the tail node
-     - weak inversion, narrow enough to keep the drain capacitance low
+     - PMOS 9.8 / 1 um (INP) and 8 / 1 um (INN), 4 fingers each, bulk at the tail node
+     - weak inversion, width ratio 1.225 for the 6 mV shift, narrow enough to keep the drain capacitance low
    * - diode loads
-     - NMOS 0.5 / 1.4 um, rppd 186 kohm
-     - degenerated, offset contribution about 1.5 mV
+     - NMOS 0.6 / 1.68 um, rppd 186 kohm
+     - degenerated, 1 um2 for the offset
    * - cross-coupled loads
-     - NMOS 0.7 / 1.4 um, rppd 134 kohm
-     - ratio 1.4 for about 15 mV of hysteresis
+     - NMOS 0.74 / 1 um, rppd 134 kohm
+     - hysteresis 13.4 to 16.5 mV over corners
    * - mirror NMOS
      - NMOS 0.175 / 1.4 um, rppd 536 kohm
-     - 0.35 of the load current
+     - 0.35 of the diode W/L
    * - PMOS mirror
      - PMOS 0.3 / 0.3 um
      - small gate node for speed
@@ -74,7 +78,7 @@ Sizes
 Results
 -------
 
-These figures come from benches/comparator.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml comparator``. The bench makes VBP with the real bias cell and drives VREF through 10 kohm and INN from a source through 10 kohm. Each OUT drives a kit sg13g2_inv_1 on VLOGIC and 3 fF. The trip points come from 50 mV ramps at 3 mV/us. The delay is taken from INN crossing the trip point to OUT crossing VIN/2 for a 5 ns step that lands 20 mV beyond it, and each printed delay is the worse of the two edges. iin_ua is the supply of the 400 mV comparator in the worse of its two static states.
+These figures come from benches/comparator.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml comparator``. The bench makes VBP with the real bias cell and drives VREF through 10 kohm and INN from a source through 10 kohm. Each OUT drives a kit sg13g2_inv_1 on VLOGIC and 3 fF. The trip points come from 60 mV ramps at 3 mV/us, centred on the designed trip centre 6 mV below Vref. offset_mv is the trip centre minus Vref at 400 mV, so it includes the designed shift. The delay is taken from INN crossing the trip point to OUT crossing VIN/2 for a 5 ns step that lands 20 mV beyond it, and each printed delay is the worse of the two edges. iin_ua is the supply of the 400 mV comparator in the worse of its two static states.
 
 .. list-table::
    :header-rows: 1
@@ -84,20 +88,36 @@ These figures come from benches/comparator.sp on the schematic, run with ``signo
      - Slow, 0.9 V
      - Typical, 1.0 V
      - Fast, 1.2 V
-   * - delay_ns at 350, 400, 500 mV (limit 96 ns)
-     - 73.6, 73.8, 88.7
-     - 55.2, 55.1, 54.9
-     - 44.0, 43.9, 43.6
+   * - trip points at Vref 350 mV, lower and upper (mV)
+     - 337.2, 351.2
+     - 335.5, 352.0
+     - 336.1, 350.1
+   * - trip points at Vref 400 mV, lower and upper (mV)
+     - 387.2, 401.2
+     - 385.5, 402.0
+     - 386.1, 400.1
+   * - trip points at Vref 500 mV, lower and upper (mV)
+     - 487.6, 500.9
+     - 485.5, 502.0
+     - 486.1, 500.1
+   * - offset_mv at 400 mV
+     - -5.79
+     - -6.23
+     - -6.90
    * - hysteresis_mv at 350, 400, 500 mV
-     - 19.4, 19.4, 19.5
-     - 16.7, 16.7, 16.8
-     - 10.2, 10.2, 10.2
+     - 14.0, 14.0, 13.4
+     - 16.5, 16.5, 16.5
+     - 13.9, 13.9, 14.0
+   * - delay_ns at 350, 400, 500 mV (limit 96 ns)
+     - 74.3, 74.4, 86.4
+     - 54.9, 54.7, 54.6
+     - 43.2, 43.1, 42.8
    * - iin_ua, with the output stage
-     - 0.389
-     - 0.510
-     - 0.671
+     - 0.382
+     - 0.506
+     - 0.670
 
-The mismatch run (``--samples 40`` at typical, 1.0 V) gave an offset sigma of 2.00 mV, with offsets from -4.3 to 5.4 mV, delays from 44.6 to 65.0 ns, hysteresis from 10.0 to 26.9 mV and a supply from 0.46 to 0.62 uA. One crossing was run outside the sign-off, in a scratch deck with the fast models at 70 C and 0.9 V: delays of 44 ns and a hysteresis of 10.1 mV. With EN low, OUT stays at VSS and the cell draws 8.6 nA at the fast corner with the bias in power-down.
+The mismatch run (``--samples 40`` at typical, 1.0 V) gave an offset sigma of 2.29 mV, with offsets from -10.6 to -0.5 mV, delays from 45.8 to 63.4 ns, hysteresis from 9.5 to 24.7 mV and a supply from 0.45 to 0.61 uA. One crossing was run outside the sign-off, in a scratch deck with the fast models at 70 C and 0.9 V: delays of 43 ns and a hysteresis of 13.8 mV. With EN low, OUT stays at VSS and the cell draws 8.5 nA at the fast corner with the bias in power-down (also a scratch deck).
 
 At the slow corner with the inputs at 500 mV the pair needs 0.38 V of VSG, which leaves the tail about 25 mV of VSD. The tail current then falls by about a third, and that case sets the worst delay.
 
@@ -127,3 +147,18 @@ rhigh degeneration spread
 
 Wide input pair slower at 500 mV
    A 24 um pair lowers VSG by only about 20 mV, and its drain capacitance added more delay than the headroom saved. Tying the pair well to VBP for forward body bias helped only the 500 mV case and slowed the others. The pair is 8 um wide.
+
+Trip points centred on Vref left the ripple high
+   With a symmetric pair the trip centre sat at Vref, and each P2 carried VOUT well past the upper trip point, so the converter's ripple was centred about 7 mV above Vref. The INP device is now 1.225 times as wide as the INN device, which moves both trip points about 6 mV below INP.
+
+Hysteresis from 10.2 to 19.4 mV over corners
+   With cross-coupled devices as long as the diodes (1.4 um), the hysteresis moved little with temperature but strongly with the process corner (20.2 mV on ss and 12.6 mV on ff models at 27 C). Cross-coupled devices 1 um long under 1.68 um diodes cut the process shift to at most 1.3 mV, and the corners now give 13.4 to 16.5 mV.
+
+Offset sigma of 2.7 mV with small cross-coupled devices
+   A first cut with 0.67 um by 0.8 um cross-coupled devices (0.54 um2) and the old diodes held the hysteresis at 14.1 to 16.5 mV but raised the offset sigma over the 40 samples from 2.0 to 2.71 mV. The diodes and cross-coupled devices were enlarged to 1.0 and 0.74 um2 at the lengths above, which brought the sigma to 2.29 mV and costs 7 ns at the slow corner and 500 mV.
+
+Stacked cross-coupled devices too slow
+   Two 0.8 um devices in series, to double the area at the same length, behaved like one long device and added gate capacitance, and the slow delay at 500 mV rose to 108 to 114 ns. They were dropped.
+
+Phase marker read inside a step
+   Phase edges of 1 ns that ended after a stimulus segment began let the edge from phase 2 back to 0 pass through phase 1, and let phase 3 end inside the 5 ns step of INN, where the overdrive check read INN 1.3 mV off. The marker now only rises, and each edge ends where its segment starts.
