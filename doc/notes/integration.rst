@@ -11,4 +11,7 @@ A controller that never loaded passed unseen
    When d_cosim cannot load its library it prints a message and ngspice goes on with every controller output low, so a power-down bench would still give a figure. Every whole-circuit measurement now reads the run log and fails on that message.
 
 Overshoot above the upper trip point
-   At 6 to 9 µA the stage regulates the valley. CMP rises at the lower trip point, and the next P2 dumps the charge that the flying capacitors took in P1 (10 to 14 mV of VOUT at once), so VOUT rises 15 to 20 mV above the upper trip point before the loop stops it. The load step reached 431.4 mV at the slow corner, where the hysteresis is 19.4 mV and the comparator delay 74 ns.
+   At 6 to 9 µA the stage regulates the valley. CMP rises at the lower trip point, and the next P2 dumps the charge that the flying capacitors took in P1 (10 to 14 mV of VOUT at once), so VOUT rises 15 to 20 mV above the upper trip point before the loop stops it. The load step reached 431.4 mV at the slow corner, where the hysteresis was 19.4 mV and the comparator delay 74 ns. The comparator's trip points now sit about 6 mV below VREF by an asymmetric input pair, which centres the ripple on VREF, and its hysteresis stays between 13.4 and 16.5 mV over the corners.
+
+Load step window inside the slow wake-up
+   With the cascoded limiters the slow corner carries less current, and at 16 µs, where the judged window began, VOUT was still rising (338 mV). The load step now holds 0 µA until 39 µs and is judged from 24 µs, after the wake-up has settled at every corner, and each load segment still lasts 15 µs. The line step, whose wake-up at 6 µA and 1.2 V ends near 22.5 µs at the slow corner, is judged from 24 µs, ahead of its first input step at 30 µs.

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and ran no simulation. Each fault below was shown with its failing case and fixed in the plan, and no limit was eased. A second reading of the plan gave the cases R1 to R5, which were taken into the first transistor cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - After every wake-up the ramp steps the stage up to 2/3, and at 6 µA a pause never lasts 128 quarters, so the stage stays at 2/3 and efficiency falls to 48% (45% at fast).
+     - High
+     - The idle window is 128 quarters in which at most 48 ran, so the stage returns to 1/2 at 6 µA.
+     - efficiency, measured after the return to 1/2 on a bench that starts at power-down release
+   * - DR2
+     - Switching the limiter gates to VLP pumps gate charge into VLP and starves ILIM, so the slow wake-up fails.
+     - High
+     - Each limiter gate stays at VLP in every phase, and a separate PMOS in series is switched.
+     - core bench at slow and fast with the clock running, bias_start_up waits for VLP, wake_up at slow
+   * - DR3
+     - The NMOS half of a transmission gate at VIN bypasses the limiter at 2/3, fast, 1.2 V, so ION reaches 45 to 70 µA and Vout 447 mV.
+     - High
+     - A and B are a PMOS limiter in series with a PMOS switch, with nothing in parallel.
+     - core bench prints ION at 2/3 and 1.2 V at every corner, wake_up at fast
+   * - DR4
+     - A step down from 2/3 to 1/2 shares flying capacitors at Vout/2 with the output, so Vout falls to 352 to 366 mV at fast.
+     - High
+     - The flying capacitors are precharged with P1 alone before P2 is enabled (staged as in R5).
+     - load_step, whose 0 µA segment passes through the step down at every corner
+   * - DR5
+     - The ILIM window is narrower than the reference spread, and with a 200 ns latency the overshoot leaves no room for offset.
+     - High
+     - CMP gates the nonoverlap generator directly, so the latency is about 106 ns and Vmax about 420 mV.
+     - load_step_vout_max at fast, comparator_delay
+   * - DR6
+     - The wake-up budget left out the charge drawn during the wait and the flying capacitors, and an ideal 9 µA source pulls Vout below ground.
+     - High
+     - Every bench loads the rail with a kit NMOS sink fed by the bench current, and the budget counts the flying capacitors.
+     - wake_up at slow
+   * - DR7
+     - The decision nodes of the cross-coupled load swing only to 0.2 to 0.35 V, which a plain inverter on VIN never reads, so CMP never changes.
+     - High
+     - A differential-to-single-ended stage drives the output inverter.
+     - comparator delay and hysteresis at every corner, and the band rows
+   * - DR8
+     - A step up from 1/2 to 2/3 dumps the surplus of the capacitor stack into the output, up to 42 mV settled.
+     - Medium
+     - The step up happens below the upper trip point, and the direct gate stops the dump within the loop latency.
+     - line_step at slow and typical, whose 0.9 V segment forces the step up
+   * - R1
+     - A short power-down pulse at 2/3 leaves Vout near 400 mV, the wake-up starts at 1/2 without a precharge, and charge sharing later pulls Vout to about 347 mV.
+     - High
+     - VOUT is pulled to ground through an NMOS while PD is high and during the wake-up wait (DISCH), so every wake-up starts from 0 V as tested.
+     - wake_up and every whole-circuit bench start from 0 V; a short-pulse run is on the pending list
+   * - R2
+     - At Vref 350 mV and Vin 1.2 V a second step down to 1/3 can cut the loop-gated precharge short, and a later load pulls Vout to about 305 mV. No bench runs 1/3.
+     - High
+     - No idle window is counted and no step-down check runs until the precharge and the CF1-alone stage have ended.
+     - a whole-circuit run at Vref 350 mV and Vin 1.2 V is on the pending list
+   * - R3
+     - At Vref 500 mV, slow, 0 C and 0.9 V the pair and its tail share 0.4 V, so a pair sized for 400 mV can starve its tail.
+     - High
+     - The comparator input range is 350 to 500 mV.
+     - comparator bench prints the delay at 350, 400 and 500 mV at every corner
+   * - R4
+     - With PD tied low the controller is never reset, and its registers may start in an undefined or unused state.
+     - Medium
+     - PD must be held high until VIN is valid, which the port table states, and every unused register code returns to the wake-up sequence.
+     - every whole-circuit bench starts with PD high; the reset test is on the pending list
+   * - R5
+     - A fixed precharge of 16 quarters overfills the flying capacitors at fast to 525 mV and Vout bumps towards 442 mV, while 12 quarters underfill at slow.
+     - High
+     - Six precharge cycles, then P2 on CF1 alone until CMP next falls, then the whole 1/2 set.
+     - load_step at fast and slow passes through the step down
