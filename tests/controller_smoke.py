@@ -11,7 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import wave  # noqa: E402
+from measure import signal, wave  # noqa: E402
 
 USAGE = "usage: controller_smoke.py [RUN_FOLDER] [--corner typical|slow|fast] [--stop TIME]"
 
@@ -70,20 +70,7 @@ EXPECTED = [
 
 
 def level_at(waves, name, when):
-    time = waves["time"]
-    values = wave.column(waves, f"v({name})")
-    if not time[0] <= when <= time[-1]:
-        raise wave.WaveError(f"{when:.4g} s is outside the run")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    weight = (when - time[low]) / span if span > 0 else 0.0
-    return values[low] + weight * (values[high] - values[low])
+    return signal.interpolate(waves["time"], wave.column(waves, f"v({name})"), when)
 
 
 def check(waves, stop):

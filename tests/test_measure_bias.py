@@ -1,12 +1,11 @@
 """Tests of the bias start-up measurement."""
 
-import contextlib
-import io
 import math
 import os
 import tempfile
 import unittest
 
+from tests import wavefile
 from measure import bias, wave
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -61,22 +60,7 @@ def write(folder, rows, columns=COLUMNS):
 
 def run(folder):
     """Run the post script on a folder and return its figures."""
-    output = io.StringIO()
-    previous = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = folder
-    try:
-        with contextlib.redirect_stdout(output):
-            bias.measure()
-    finally:
-        if previous is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = previous
-    figures = {}
-    for line in output.getvalue().splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return {name: values[-1] for name, values in wavefile.printed_figures(bias.measure, folder).items()}
 
 
 class SettleTime(unittest.TestCase):

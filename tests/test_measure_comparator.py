@@ -1,11 +1,10 @@
 """Tests of the comparator measurement."""
 
-import contextlib
-import io
 import os
 import tempfile
 import unittest
 
+from tests import wavefile
 from measure import comparator, wave
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -119,22 +118,7 @@ def write(folder, units, supply_low=0.40e-6, supply_high=0.55e-6, columns=None, 
 
 
 def run(folder):
-    output = io.StringIO()
-    previous = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = folder
-    try:
-        with contextlib.redirect_stdout(output):
-            comparator.measure()
-    finally:
-        if previous is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = previous
-    figures = {}
-    for line in output.getvalue().splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return figures
+    return wavefile.printed_figures(comparator.measure, folder)
 
 
 def standard():

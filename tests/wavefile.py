@@ -1,5 +1,7 @@
 """Synthetic wrdata files for the measurement tests."""
 
+import contextlib
+import io
 import os
 import tempfile
 
@@ -17,3 +19,23 @@ def write(columns, samples):
 def grid(stop, step):
     count = int(round(stop / step))
     return [index * step for index in range(count + 1)]
+
+
+def printed_figures(measure, folder):
+    """Run a post script's body on a run folder and return its figures by name, in print order."""
+    output = io.StringIO()
+    previous = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = folder
+    try:
+        with contextlib.redirect_stdout(output):
+            measure()
+    finally:
+        if previous is None:
+            del os.environ["SIGNOFF_DIR"]
+        else:
+            os.environ["SIGNOFF_DIR"] = previous
+    figures = {}
+    for line in output.getvalue().splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures
