@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A short power-down pulse at 2/3 leaves Vout near 400 mV, the wake-up starts at 1/2 without a precharge, and charge sharing later pulls Vout to about 347 mV.
      - High
      - VOUT is pulled to ground through an NMOS while PD is high and during the wake-up wait (DISCH), so every wake-up starts from 0 V as tested.
-     - wake_up and every whole-circuit bench start from 0 V; a short-pulse run is on the pending list
+     - pd_pulse, a 1 µs power-down pulse at 2/3 with 9 µA again 40 µs later, at typical and 1.2 V
    * - R2
      - At Vref 350 mV and Vin 1.2 V a second step down to 1/3 can cut the loop-gated precharge short, and a later load pulls Vout to about 305 mV. No bench runs 1/3.
      - High
      - No idle window is counted and no step-down check runs until the precharge and the CF1-alone stage have ended.
-     - a whole-circuit run at Vref 350 mV and Vin 1.2 V is on the pending list
+     - third, two steps down to 1/3 at Vref 350 mV, Vin 1.2 V and 3 µA, then 9 µA, at typical
    * - R3
      - At Vref 500 mV, slow, 0 C and 0.9 V the pair and its tail share 0.4 V, so a pair sized for 400 mV can starve its tail.
      - High

@@ -15,3 +15,6 @@ Overshoot above the upper trip point
 
 Load step window inside the slow wake-up
    With the cascoded limiters the slow corner carries less current, and at 16 µs, where the judged window began, VOUT was still rising (338 mV). The load step now holds 0 µA until 39 µs and is judged from 24 µs, after the wake-up has settled at every corner, and each load segment still lasts 15 µs. The line step, whose wake-up at 6 µA and 1.2 V ends near 22.5 µs at the slow corner, is judged from 24 µs, ahead of its first input step at 30 µs.
+
+Operating points found only by the transient fallback (open)
+   In the load step, efficiency, wake-up and comparator benches ngspice reaches its operating point only through its transient fallback, which signoff notes. Every whole-circuit bench holds PD high for its first microsecond, so the nonoverlap latch and the controller start from a defined state before anything is judged, but the cause has not been traced yet.
