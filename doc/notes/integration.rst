@@ -1,6 +1,8 @@
 Whole converter
 ===============
 
+Every figure here comes from a whole-circuit bench on the schematic, run with ``signoff sim`` at one corner.
+
 Netlists named missing symbols
    The kit's xschemrc picks its symbol library from the PDK variable, which this machine sets to another kit, so every device came out as "IS MISSING" and the netlist had no devices. The Makefile now runs xschem with PDK=ihp-sg13g2, and the netlist rule fails on a missing symbol or subcircuit.
 
