@@ -204,7 +204,7 @@ The include costs about 10 CPU seconds per 20 µs of transient with a 2 ns step,
 Smoke run
 ---------
 
-The smoke run simulates the kit's input and output cells as transistors around the Verilator build of the RTL, so its levels and times are from the schematic of those cells. `make smoke` runs it at the typical corner, and `make test` includes it.
+The smoke run simulates the kit's input and output cells as transistors around the Verilator build of the RTL, so its levels and times are from the schematic of those cells. ``make smoke`` runs it at the typical corner, and ``make test`` includes it.
 
 ``/usr/bin/python3 tests/controller_smoke.py [RUN_FOLDER] [--corner typical|slow|fast] [--stop TIME]`` runs tests/controller_smoke.sp in a folder under /tmp with the kit's .spiceinit and a copy of the include whose $ROOT is resolved. Every input reaches the controller at 0.9 V through 1 kohm with 1 ns edges, each output is loaded by a kit inverter, and VLOGIC steps 1.0, 1.2 and 0.9 V. The script checks 33 levels: the wake-up, the tap choice of 1/2, the divider holding P2 while CMP is low, the step up to 2/3, the step-down check and the step down with its precharge and CF1-alone stage, and power-down. It exits non-zero on a failed level, a missing library, an ngspice error or a d_cosim message that the library failed to load or that an input event fell in the past.
 
