@@ -7,6 +7,8 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/sc_converter.toml
+# one ngspice run a core, so that no run waits on another and meets its time-out
+JOBS ?= $(shell nproc)
 
 CELLS := bias comparator ladder nonoverlap power_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -59,7 +61,7 @@ test: all unit smoke
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 clean:

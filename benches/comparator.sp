@@ -43,9 +43,9 @@ vphase phase 0 pwl(0 0 1 0)
 set wr_singlescale
 set wr_vecnames
 
-* time the bias start, two 60 mV ramps at 3 mV/us, then steps with 5 ns edges
+* time the bias start, two 48 mV ramps at 4 mV/us, then steps with 5 ns edges
 let tstart = 4u
-let tramp = 20u
+let tramp = 12u
 let tdown = tstart + tramp
 let tup = tdown + tramp
 let tpause = tup + 0.2u
@@ -65,20 +65,21 @@ let tstep10 = tstep1 - 1n
 let tstep20 = tstep2 - 1n
 alter vphase pwl = [ 0 0 $&tstart0 0 $&tstart 1 $&tdown0 1 $&tdown 2 $&tstep10 2 $&tstep1 3 $&tstep20 3 $&tstep2 4 $&tend 4 ]
 
-* ramp each INN 30 mV either side of the designed trip centre, 6 mV below INP
+* ramp each INN 24 mV either side of the designed trip centre, 6 mV below INP;
+* the trip points of the 40 typical samples lie within 16 mV of it
 * hold the steps at a placeholder until the trip points are known
 let shift = -0.006
 foreach level 350 400 500
   let centre = $level / 1000 + shift
-  let top = centre + 0.03
-  let bottom = centre - 0.03
+  let top = centre + 0.024
+  let bottom = centre - 0.024
   alter vinn$level pwl = [ 0 $&top $&tstart $&top $&tdown $&bottom $&tup $&top $&tend $&top ]
 end
 
 * run the ramps and take the trip points
 save v(vin) v(phase) i(vsup400) v(inp350) v(inn350) v(out350) v(inp400) v(inn400) v(out400) v(inp500) v(inn500) v(out500)
 stop when time > $&tpause
-tran 2n $&tend
+tran 5n $&tend
 let vhalf = v(vin)[0] / 2
 foreach level 350 400 500
   meas tran low$level find v(inn$level) when v(out$level)=$&vhalf rise=1 from=$&tstart to=$&tup
@@ -88,8 +89,8 @@ end
 * step 20 mV beyond each trip point and finish the run
 foreach level 350 400 500
   let centre = $level / 1000 + shift
-  let top = centre + 0.03
-  let bottom = centre - 0.03
+  let top = centre + 0.024
+  let bottom = centre - 0.024
   let above = high$level + 0.02
   let below = low$level - 0.02
   alter vinn$level pwl = [ 0 $&top $&tstart $&top $&tdown $&bottom $&tup $&top $&tpause $&top $&tmove $&above $&tstep1 $&above $&tstep1s $&below $&tstep2 $&below $&tstep2s $&above $&tend $&above ]

@@ -25,7 +25,8 @@ xdut vin 0 vout vref pd clk vlogic sc_converter
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 2n 84u
+* steps of at most 10 ns; with 2 ns and reltol 1e-4 the typical load step band moved by under 0.4 mV
+tran 10n 84u
 wrdata load_step.txt v(vout)
 .endc
 .end

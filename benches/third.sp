@@ -25,7 +25,8 @@ xdut vin 0 vout vref pd clk vlogic sc_converter
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.en1c) v(xdut.en2h)
-tran 2n 84u
+* steps of at most 10 ns; with 2 ns and reltol 1e-4 the typical load step band moved by under 0.4 mV
+tran 10n 84u
 let en1c = v(xdut.en1c)
 let en2h = v(xdut.en2h)
 wrdata third.txt v(vout) en1c en2h

@@ -25,7 +25,8 @@ xdut vin 0 vout vref pd clk vlogic sc_converter
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 2n 60u
+* steps of at most 10 ns; with 2 ns and reltol 1e-4 the typical load step band moved by under 0.4 mV
+tran 10n 60u
 wrdata wake_up.txt v(vout)
 .endc
 .end

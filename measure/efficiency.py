@@ -25,8 +25,75 @@ def half_since(waves):
     return since
 
 
+# top and bottom plates of the two flying capacitors inside power_core
+FLYING = (("v(xdut.xcore.t1)", "v(xdut.xcore.b1)"), ("v(xdut.xcore.t2)", "v(xdut.xcore.b2)"))
+
+
+def rising_crossings(time, vout, start, stop):
+    """Times at which Vout rises through the middle of its ripple between start and stop.
+
+    A crossing counts only after Vout has fallen a quarter of the ripple below
+    the middle, so that the steps of one burst give one crossing.
+    """
+    highest = signal.maximum(time, vout, start, stop)
+    lowest = signal.minimum(time, vout, start, stop)
+    middle = (highest + lowest) / 2
+    rearm = middle - (highest - lowest) / 4
+    crossings = []
+    armed = False
+    for index in range(1, len(time)):
+        if time[index - 1] < start or time[index] > stop:
+            continue
+        before, after = vout[index - 1], vout[index]
+        if before < rearm:
+            armed = True
+        if armed and before < middle <= after:
+            share = (middle - before) / (after - before)
+            crossings.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return crossings
+
+
+def stored(waves, at):
+    """Sum of the squared voltages of the flying capacitors at a time, in V^2."""
+    time = wave.column(waves, "time")
+    total = 0.0
+    for top, bottom in FLYING:
+        across = signal.interpolate(time, wave.column(waves, top), at) - signal.interpolate(
+            time, wave.column(waves, bottom), at)
+        total += across * across
+    return total
+
+
+def matched_window(waves, start, stop, least):
+    """The window of whole ripple cycles, at least least long, whose ends store the most nearly equal energy.
+
+    At a rising crossing of the ripple's middle the output capacitor holds the
+    same charge every time, but the flying capacitors do not: a burst that ends
+    after P1 leaves them charged for the next. The two equal flying capacitors
+    store C/2 times the sum of their squared voltages, so of every pair of
+    crossings at least least apart this takes the one whose change of that sum,
+    per second of window, is smallest, the longer on a tie.
+    """
+    time = wave.column(waves, "time")
+    crossings = rising_crossings(time, wave.column(waves, "v(vout)"), start, stop)
+    energies = [stored(waves, at) for at in crossings]
+    best = None
+    for first in range(len(crossings)):
+        for last in range(first + 1, len(crossings)):
+            span = crossings[last] - crossings[first]
+            if span < least:
+                continue
+            key = (abs(energies[last] - energies[first]) / span, -span)
+            if best is None or key < best[0]:
+                best = (key, crossings[first], crossings[last])
+    if best is None:
+        raise wave.WaveError(f"{len(crossings)} rising crossings of the ripple's middle, none {least * 1e6:g} us apart")
+    return best[1], best[2]
+
+
 def measure(path, settle, least):
-    """Efficiency in percent and ripple in mV from settle after the return to 1/2 to the end."""
+    """Efficiency in percent over whole ripple cycles, and ripple in mV, from settle after the return to 1/2."""
     waves = wave.read(path)
     time = wave.column(waves, "time")
     start = half_since(waves) + settle
@@ -35,9 +102,10 @@ def measure(path, settle, least):
         raise wave.WaveError(f"only {(stop - start) * 1e6:.2f} us at 1/2 after settling, less than {least * 1e6:g} us")
     vin = wave.column(waves, "v(vin)")
     vout = wave.column(waves, "v(vout)")
+    first, last = matched_window(waves, start, stop, least)
     # the input source reads negative while it delivers, the load meter positive
-    input_power = -signal.mean(time, signal.product(vin, wave.column(waves, "i(vin)")), start, stop)
-    output_power = signal.mean(time, signal.product(vout, wave.column(waves, "i(vmeter)")), start, stop)
+    input_power = -signal.mean(time, signal.product(vin, wave.column(waves, "i(vin)")), first, last)
+    output_power = signal.mean(time, signal.product(vout, wave.column(waves, "i(vmeter)")), first, last)
     if input_power <= 0 or output_power <= 0:
         raise wave.WaveError(f"power in {input_power:g} W, out {output_power:g} W")
     ripple = signal.maximum(time, vout, start, stop) - signal.minimum(time, vout, start, stop)

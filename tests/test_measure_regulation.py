@@ -156,6 +156,15 @@ class SupplyTest(unittest.TestCase):
             os.remove(path)
 
 
+# flying capacitors at 0.45 V each, storing the same energy throughout
+PLATES = {
+    "v(xdut.xcore.t1)": lambda t: 0.85,
+    "v(xdut.xcore.b1)": lambda t: 0.4,
+    "v(xdut.xcore.t2)": lambda t: 0.85,
+    "v(xdut.xcore.b2)": lambda t: 0.4,
+}
+
+
 class EfficiencyTest(unittest.TestCase):
     def columns(self, en2g):
         return {
@@ -165,6 +174,7 @@ class EfficiencyTest(unittest.TestCase):
             "i(vmeter)": lambda t: 6e-6,
             "en1d": lambda t: 1.0,
             "en2g": en2g,
+            **PLATES,
         }
 
     def run_efficiency(self, en2g, least=8 * US):
@@ -199,6 +209,85 @@ class EfficiencyTest(unittest.TestCase):
         print("a return too late to leave the least window fails")
         with self.assertRaises(wave.WaveError):
             self.run_efficiency(lambda t: 1.0 if t > 14 * US else 0.0)
+
+    def bursts(self, stop, vout=None, burst_charge=None, plates=None):
+        """Bursts of 9.6 pC every 2 us from Vin 1.0 V, 6 uA out at a mean 400 mV: 50%.
+
+        Each burst draws its charge in the first 0.08 us of the 0.2 us in which
+        Vout rises, so that it ends before Vout crosses its middle.
+        """
+        period, burst, draw = 2 * US, 0.2 * US, 0.08 * US
+        burst_charge = burst_charge or (lambda t: 9.6e-12)
+
+        def sawtooth(t):
+            phase = t % period
+            if phase < burst:
+                return 0.39 + 0.02 * phase / burst
+            return 0.41 - 0.02 * (phase - burst) / (period - burst)
+
+        columns = {
+            "v(vin)": lambda t: 1.0,
+            "i(vin)": lambda t: -burst_charge(t) / draw if (t % period) < draw else 0.0,
+            "v(vout)": vout or sawtooth,
+            "i(vmeter)": lambda t: 6e-6,
+            "en1d": lambda t: 1.0,
+            "en2g": lambda t: 1.0 if t > 5 * US else 0.0,
+            **(plates or PLATES),
+        }
+        path = wavefile.write(columns, wavefile.grid(stop, 0.005 * US))
+        try:
+            return efficiency.measure(path, 1 * US, 8 * US)
+        finally:
+            os.remove(path)
+
+    def test_window_holds_whole_ripple_cycles(self):
+        print("a run that ends inside a burst, or after it, still reads 50% over whole ripple cycles")
+        inside, _ = self.bursts(20.1 * US)
+        after, _ = self.bursts(21.0 * US)
+        self.assertAlmostEqual(inside, 50.0, delta=0.3)
+        self.assertAlmostEqual(after, 50.0, delta=0.3)
+
+    def test_steps_inside_a_burst_count_once(self):
+        print("a burst that dips back below the middle between its steps still reads 50%")
+        period, burst = 2 * US, 0.2 * US
+
+        def stepped(t):
+            phase = t % period
+            if phase < burst:
+                # two steps with a 4 mV dip between them, just above the 400 mV middle
+                rise = 0.02 * phase / burst
+                return 0.39 + rise - (0.004 if 0.55 < phase / burst < 0.65 else 0.0)
+            return 0.41 - 0.02 * (phase - burst) / (period - burst)
+
+        value, _ = self.bursts(20.19 * US, stepped)
+        self.assertAlmostEqual(value, 50.0, delta=0.3)
+
+    def test_window_ends_store_equal_energy(self):
+        print("bursts of 14.4 and 4.8 pC in turn, the heavy ones leaving the flying capacitors at 0.5 V"
+              " and the light ones at 0.4 V, read 50% over an even count of cycles")
+        cycle = lambda t: int(t // (2 * US))
+        heavy = lambda t: cycle(t) % 2 == 1
+        plates = {
+            "v(xdut.xcore.t1)": lambda t: 0.5 if heavy(t) else 0.4,
+            "v(xdut.xcore.b1)": lambda t: 0.0,
+            "v(xdut.xcore.t2)": lambda t: 0.9 if heavy(t) else 0.8,
+            "v(xdut.xcore.b2)": lambda t: 0.4,
+        }
+        # the rising crossings from 6.1 to 20.1 us hold seven bursts, three of them heavy: 53.8%
+        value, _ = self.bursts(20.15 * US, burst_charge=lambda t: 14.4e-12 if heavy(t) else 4.8e-12, plates=plates)
+        self.assertAlmostEqual(value, 50.0, delta=0.3)
+
+    def test_missing_plate_fails(self):
+        print("a run without the flying capacitors' plates fails")
+        plates = dict(PLATES)
+        del plates["v(xdut.xcore.b2)"]
+        with self.assertRaises(wave.WaveError):
+            self.bursts(20 * US, plates=plates)
+
+    def test_no_ripple_cycle_fails(self):
+        print("a Vout that never falls back through its middle has no whole cycle and fails")
+        with self.assertRaises(wave.WaveError):
+            self.bursts(20 * US, lambda t: 0.39 + 0.001 * t / US)
 
 
 if __name__ == "__main__":

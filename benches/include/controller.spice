@@ -24,66 +24,43 @@ alogic [dclk dpd dcmp dchk]
 + den2a den2b den2c den2d den2e den2f den2g den2h den2i] logic
 .model logic d_cosim simulation="$ROOT/build/controller/controller.so" delay=1n
 
-* Drive the output cells to 1.2 V, the highest VLOGIC, so that no PMOS is left half on
+* Drive each output cell with the complement of its bit, at 0 or 1.2 V, the highest VLOGIC,
+* so that no PMOS is left half on; one kit inverter per output then gives the bit at VLOGIC
 aoutputs [dphi drun dcheck dtapsel dactive ddisch
 + den1a den1b den1c den1d den1e den1f den1g den1h den1i
 + den2a den2b den2c den2d den2e den2f den2g den2h den2i]
-+ [%vd(core_phi VSS) %vd(core_run VSS) %vd(core_check VSS) %vd(core_tapsel VSS)
-+ %vd(core_active VSS) %vd(core_disch VSS)
-+ %vd(core_en1a VSS) %vd(core_en1b VSS) %vd(core_en1c VSS) %vd(core_en1d VSS) %vd(core_en1e VSS)
-+ %vd(core_en1f VSS) %vd(core_en1g VSS) %vd(core_en1h VSS) %vd(core_en1i VSS)
-+ %vd(core_en2a VSS) %vd(core_en2b VSS) %vd(core_en2c VSS) %vd(core_en2d VSS) %vd(core_en2e VSS)
-+ %vd(core_en2f VSS) %vd(core_en2g VSS) %vd(core_en2h VSS) %vd(core_en2i VSS)] output_bridge
-.model output_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=1n t_fall=1n
++ [%vd(core_phi_b VSS) %vd(core_run_b VSS) %vd(core_check_b VSS) %vd(core_tapsel_b VSS)
++ %vd(core_active_b VSS) %vd(core_disch_b VSS)
++ %vd(core_en1a_b VSS) %vd(core_en1b_b VSS) %vd(core_en1c_b VSS) %vd(core_en1d_b VSS) %vd(core_en1e_b VSS)
++ %vd(core_en1f_b VSS) %vd(core_en1g_b VSS) %vd(core_en1h_b VSS) %vd(core_en1i_b VSS)
++ %vd(core_en2a_b VSS) %vd(core_en2b_b VSS) %vd(core_en2c_b VSS) %vd(core_en2d_b VSS) %vd(core_en2e_b VSS)
++ %vd(core_en2f_b VSS) %vd(core_en2g_b VSS) %vd(core_en2h_b VSS) %vd(core_en2i_b VSS)] output_bridge
+.model output_bridge dac_bridge out_low=1.2 out_high=0 out_undef=0.6 input_load=1f t_rise=1n t_fall=1n
 
 * output cells
-xphi_a phi_a core_phi VLOGIC VSS sg13g2_inv_1
-xphi_b PHI phi_a VLOGIC VSS sg13g2_inv_1
-xrun_a run_a core_run VLOGIC VSS sg13g2_inv_1
-xrun_b RUN run_a VLOGIC VSS sg13g2_inv_1
-xcheck_a check_a core_check VLOGIC VSS sg13g2_inv_1
-xcheck_b CHECK check_a VLOGIC VSS sg13g2_inv_1
-xtapsel_a tapsel_a core_tapsel VLOGIC VSS sg13g2_inv_1
-xtapsel_b TAPSEL tapsel_a VLOGIC VSS sg13g2_inv_1
-xactive_a active_a core_active VLOGIC VSS sg13g2_inv_1
-xactive_b ACTIVE active_a VLOGIC VSS sg13g2_inv_1
-xdisch_a disch_a core_disch VLOGIC VSS sg13g2_inv_1
-xdisch_b DISCH disch_a VLOGIC VSS sg13g2_inv_1
-xen1a_a en1a_a core_en1a VLOGIC VSS sg13g2_inv_1
-xen1a_b EN1A en1a_a VLOGIC VSS sg13g2_inv_1
-xen1b_a en1b_a core_en1b VLOGIC VSS sg13g2_inv_1
-xen1b_b EN1B en1b_a VLOGIC VSS sg13g2_inv_1
-xen1c_a en1c_a core_en1c VLOGIC VSS sg13g2_inv_1
-xen1c_b EN1C en1c_a VLOGIC VSS sg13g2_inv_1
-xen1d_a en1d_a core_en1d VLOGIC VSS sg13g2_inv_1
-xen1d_b EN1D en1d_a VLOGIC VSS sg13g2_inv_1
-xen1e_a en1e_a core_en1e VLOGIC VSS sg13g2_inv_1
-xen1e_b EN1E en1e_a VLOGIC VSS sg13g2_inv_1
-xen1f_a en1f_a core_en1f VLOGIC VSS sg13g2_inv_1
-xen1f_b EN1F en1f_a VLOGIC VSS sg13g2_inv_1
-xen1g_a en1g_a core_en1g VLOGIC VSS sg13g2_inv_1
-xen1g_b EN1G en1g_a VLOGIC VSS sg13g2_inv_1
-xen1h_a en1h_a core_en1h VLOGIC VSS sg13g2_inv_1
-xen1h_b EN1H en1h_a VLOGIC VSS sg13g2_inv_1
-xen1i_a en1i_a core_en1i VLOGIC VSS sg13g2_inv_1
-xen1i_b EN1I en1i_a VLOGIC VSS sg13g2_inv_1
-xen2a_a en2a_a core_en2a VLOGIC VSS sg13g2_inv_1
-xen2a_b EN2A en2a_a VLOGIC VSS sg13g2_inv_1
-xen2b_a en2b_a core_en2b VLOGIC VSS sg13g2_inv_1
-xen2b_b EN2B en2b_a VLOGIC VSS sg13g2_inv_1
-xen2c_a en2c_a core_en2c VLOGIC VSS sg13g2_inv_1
-xen2c_b EN2C en2c_a VLOGIC VSS sg13g2_inv_1
-xen2d_a en2d_a core_en2d VLOGIC VSS sg13g2_inv_1
-xen2d_b EN2D en2d_a VLOGIC VSS sg13g2_inv_1
-xen2e_a en2e_a core_en2e VLOGIC VSS sg13g2_inv_1
-xen2e_b EN2E en2e_a VLOGIC VSS sg13g2_inv_1
-xen2f_a en2f_a core_en2f VLOGIC VSS sg13g2_inv_1
-xen2f_b EN2F en2f_a VLOGIC VSS sg13g2_inv_1
-xen2g_a en2g_a core_en2g VLOGIC VSS sg13g2_inv_1
-xen2g_b EN2G en2g_a VLOGIC VSS sg13g2_inv_1
-xen2h_a en2h_a core_en2h VLOGIC VSS sg13g2_inv_1
-xen2h_b EN2H en2h_a VLOGIC VSS sg13g2_inv_1
-xen2i_a en2i_a core_en2i VLOGIC VSS sg13g2_inv_1
-xen2i_b EN2I en2i_a VLOGIC VSS sg13g2_inv_1
+xphi PHI core_phi_b VLOGIC VSS sg13g2_inv_1
+xrun RUN core_run_b VLOGIC VSS sg13g2_inv_1
+xcheck CHECK core_check_b VLOGIC VSS sg13g2_inv_1
+xtapsel TAPSEL core_tapsel_b VLOGIC VSS sg13g2_inv_1
+xactive ACTIVE core_active_b VLOGIC VSS sg13g2_inv_1
+xdisch DISCH core_disch_b VLOGIC VSS sg13g2_inv_1
+xen1a EN1A core_en1a_b VLOGIC VSS sg13g2_inv_1
+xen1b EN1B core_en1b_b VLOGIC VSS sg13g2_inv_1
+xen1c EN1C core_en1c_b VLOGIC VSS sg13g2_inv_1
+xen1d EN1D core_en1d_b VLOGIC VSS sg13g2_inv_1
+xen1e EN1E core_en1e_b VLOGIC VSS sg13g2_inv_1
+xen1f EN1F core_en1f_b VLOGIC VSS sg13g2_inv_1
+xen1g EN1G core_en1g_b VLOGIC VSS sg13g2_inv_1
+xen1h EN1H core_en1h_b VLOGIC VSS sg13g2_inv_1
+xen1i EN1I core_en1i_b VLOGIC VSS sg13g2_inv_1
+xen2a EN2A core_en2a_b VLOGIC VSS sg13g2_inv_1
+xen2b EN2B core_en2b_b VLOGIC VSS sg13g2_inv_1
+xen2c EN2C core_en2c_b VLOGIC VSS sg13g2_inv_1
+xen2d EN2D core_en2d_b VLOGIC VSS sg13g2_inv_1
+xen2e EN2E core_en2e_b VLOGIC VSS sg13g2_inv_1
+xen2f EN2F core_en2f_b VLOGIC VSS sg13g2_inv_1
+xen2g EN2G core_en2g_b VLOGIC VSS sg13g2_inv_1
+xen2h EN2H core_en2h_b VLOGIC VSS sg13g2_inv_1
+xen2i EN2I core_en2i_b VLOGIC VSS sg13g2_inv_1
 
 .ends controller

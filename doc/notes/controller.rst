@@ -191,11 +191,11 @@ benches/include/controller.spice defines the subcircuit controller with the port
    * - d_cosim
      - build/controller/controller.so, output delay 1 ns
    * - dac_bridge
-     - 0 and 1.2 V, 1 ns edges
+     - the complement of each bit, 1.2 V for 0 and 0 V for 1, 1 ns edges
    * - output cells
-     - two sg13g2_inv_1 on VLOGIC for each output
+     - one sg13g2_inv_1 on VLOGIC for each output
 
-The input threshold of 0.45 V is the middle of the lowest VLOGIC, so one threshold serves 0.9 to 1.2 V. The bridge drives the first output inverter to 1.2 V, the highest VLOGIC, so that its PMOS is fully off at every supply. The inverter pairs then give outputs at the VLOGIC level.
+The input threshold of 0.45 V is the middle of the lowest VLOGIC, so one threshold serves 0.9 to 1.2 V. The bridge drives each output inverter with the complement of its bit at 0 or 1.2 V, the highest VLOGIC, so that its PMOS is fully off at every supply, and the inverter gives the bit at the VLOGIC level. The first cut used two inverters for each output; one is enough to stand for an output cell, and the 24 inverters removed were an eighth of the transistors of a whole-circuit run.
 
 Verilator does not keep the port order, so rtl/controller_cosim.sv joins the ports into one input vector (CLK PD CMP CHK) and one output vector (PHI RUN CHECK TAPSEL ACTIVE DISCH EN1A to EN1I EN2A to EN2I). d_cosim connects a vector from its most significant bit down, which is the order above.
 

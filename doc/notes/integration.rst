@@ -20,3 +20,9 @@ Load step window inside the slow wake-up
 
 Operating points found only by the transient fallback (open)
    In the load step, efficiency, wake-up and comparator benches ngspice reaches its operating point only through its transient fallback, which signoff notes. Every whole-circuit bench holds PD high for its first microsecond, so the nonoverlap latch and the controller start from a defined state before anything is judged, but the cause has not been traced yet.
+
+Runs over their time-out in CI
+   A whole-circuit run took 15 to 17 CPU minutes with steps of at most 2 ns and reltol 1e-4, above the plan's budget of 10, and the CI machine ran more runs at once than it had cores, so the efficiency run at typical stopped at its 20-minute time-out and the sign-off failed. The whole-circuit decks now take steps of at most 10 ns, and the configuration sets reltol 1e-3, ngspice's default. On the typical load step this took a run from 16.6 to 6.9 CPU minutes and moved the band from 379.2 to 415.5 mV to 378.8 to 415.3 mV. One kit inverter now stands for each controller output cell instead of two, which took the run to 5.6 CPU minutes. The comparator's ramps now run at 4 mV/µs with steps of at most 5 ns, which took a mismatch sample from 30 to 7.5 CPU seconds; the offset sigma stayed at 2.07 mV, and the typical delay went from 54.9 to 53.8 ns. The power stage bench takes steps of at most 2 ns instead of 0.5 ns, which took its typical run from 4.4 to 2.2 CPU minutes and moved every ION by under 0.3%. ``make test`` now gives ``signoff run`` one job a core. The load step and power stage figures come from copies of the signoff run folder run by hand with the options changed, and the comparator figures from ``signoff sim`` at typical.
+
+Efficiency read from part of a burst pattern
+   The efficiency was the mean power from 1 µs after the return to 1/2 to the end of the run. The bursts are unequal: a burst that ends after P1 leaves the flying capacitors charged, and the next one draws less from VIN. At typical the input charge of single ripple cycles ranged from 4.7 to 12.7 pC, and the two ends of the window also found the output capacitor at different voltages. Five runs of the same typical deck with different step and tolerance settings read 53.7 to 57.5% this way. The efficiency is now taken between two rising crossings of the ripple's middle that are at least 10 µs apart. Of all such pairs, it takes the one whose flying capacitors store the most nearly equal energy, per second of window, so that charge still stored at the end is not counted as spent. The bench saves the flying capacitors' plates for this. The same five runs now read 57.7 to 58.8%; the tightest (2 ns, reltol 1e-4) read 58.5% and the sign-off settings 57.7%. These five runs were copies of the signoff run folder run by hand.
