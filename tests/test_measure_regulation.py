@@ -37,11 +37,8 @@ class BandTest(unittest.TestCase):
         base = 0.400
         columns = {"v(vout)": lambda t: base + triangle_bump(high_at, 1 * US, 0.025)(t) - triangle_bump(low_at, 1 * US, 0.025)(t)
                    + triangle_bump(2 * US, 1 * US, 0.2)(t)}
-        path = wavefile.write(columns, wavefile.grid(80 * US, 0.05 * US))
-        try:
-            return band.measure(path, 16 * US, 76 * US)
-        finally:
-            os.remove(path)
+        return wavefile.measured(columns, wavefile.grid(80 * US, 0.05 * US),
+                                 lambda path: band.measure(path, 16 * US, 76 * US))
 
     def test_highest_and_lowest_in_either_order(self):
         print("vout_max 425 mV and vout_min 375 mV, peak before dip and dip before peak")
@@ -63,12 +60,9 @@ class BandTest(unittest.TestCase):
 
     def test_missing_column_fails(self):
         print("a file without v(vout) fails")
-        path = wavefile.write({"v(vin)": lambda t: 1.0}, wavefile.grid(10 * US, US))
-        try:
-            with self.assertRaises(wave.WaveError):
-                band.measure(path, 0, 5 * US)
-        finally:
-            os.remove(path)
+        with self.assertRaises(wave.WaveError):
+            wavefile.measured({"v(vin)": lambda t: 1.0}, wavefile.grid(10 * US, US),
+                              lambda path: band.measure(path, 0, 5 * US))
 
 
     def test_required_logic_level(self):
@@ -101,11 +95,8 @@ class LogTest(unittest.TestCase):
 
 class SettleTest(unittest.TestCase):
     def run_settle(self, vout, stop=60 * US, hold=10 * US):
-        path = wavefile.write({"v(vout)": vout}, wavefile.grid(stop, 0.01 * US))
-        try:
-            return settle.measure(path, 1 * US, hold)
-        finally:
-            os.remove(path)
+        return wavefile.measured({"v(vout)": vout}, wavefile.grid(stop, 0.01 * US),
+                                 lambda path: settle.measure(path, 1 * US, hold))
 
     def test_ramp_settles_at_band_entry(self):
         print("a ramp of 40 mV/us from release enters the band 9.25 us after release")
@@ -140,20 +131,15 @@ class SupplyTest(unittest.TestCase):
     def test_mean_input_current(self):
         print("input current of 300 nA with a 10% pulse to 3.3 uA averages 600 nA")
         current = lambda t: -(3.3e-6 if (t % (10 * US)) < 1 * US else 0.3e-6)
-        path = wavefile.write({"i(vin)": current}, wavefile.grid(40 * US, 0.01 * US))
-        try:
-            self.assertAlmostEqual(supply.measure(path, 0, 40 * US) * 1e9, 600, delta=2)
-        finally:
-            os.remove(path)
+        value = wavefile.measured({"i(vin)": current}, wavefile.grid(40 * US, 0.01 * US),
+                                  lambda path: supply.measure(path, 0, 40 * US))
+        self.assertAlmostEqual(value * 1e9, 600, delta=2)
 
     def test_wrong_sign_fails(self):
         print("a source that takes current in fails")
-        path = wavefile.write({"i(vin)": lambda t: 1e-6}, wavefile.grid(10 * US, US))
-        try:
-            with self.assertRaises(wave.WaveError):
-                supply.measure(path, 0, 10 * US)
-        finally:
-            os.remove(path)
+        with self.assertRaises(wave.WaveError):
+            wavefile.measured({"i(vin)": lambda t: 1e-6}, wavefile.grid(10 * US, US),
+                              lambda path: supply.measure(path, 0, 10 * US))
 
 
 # flying capacitors at 0.45 V each, storing the same energy throughout
@@ -178,11 +164,8 @@ class EfficiencyTest(unittest.TestCase):
         }
 
     def run_efficiency(self, en2g, least=8 * US):
-        path = wavefile.write(self.columns(en2g), wavefile.grid(20 * US, 0.05 * US))
-        try:
-            return efficiency.measure(path, 1 * US, least)
-        finally:
-            os.remove(path)
+        return wavefile.measured(self.columns(en2g), wavefile.grid(20 * US, 0.05 * US),
+                                 lambda path: efficiency.measure(path, 1 * US, least))
 
     def test_known_efficiency_and_ripple(self):
         print("2.4 uW out of 4.8 uW in after the return to 1/2 at 5 us is 50%, with 20 mV of ripple")
@@ -234,11 +217,8 @@ class EfficiencyTest(unittest.TestCase):
             "en2g": lambda t: 1.0 if t > 5 * US else 0.0,
             **(plates or PLATES),
         }
-        path = wavefile.write(columns, wavefile.grid(stop, 0.005 * US))
-        try:
-            return efficiency.measure(path, 1 * US, 8 * US)
-        finally:
-            os.remove(path)
+        return wavefile.measured(columns, wavefile.grid(stop, 0.005 * US),
+                                 lambda path: efficiency.measure(path, 1 * US, 8 * US))
 
     def test_window_holds_whole_ripple_cycles(self):
         print("a run that ends inside a burst, or after it, still reads 50% over whole ripple cycles")

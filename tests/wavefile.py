@@ -16,6 +16,15 @@ def write(columns, samples):
     return path
 
 
+def measured(columns, samples, measure):
+    """Write the columns at the given times, return measure(path) and remove the file."""
+    path = write(columns, samples)
+    try:
+        return measure(path)
+    finally:
+        os.remove(path)
+
+
 def grid(stop, step):
     count = int(round(stop / step))
     return [index * step for index in range(count + 1)]
