@@ -1,12 +1,13 @@
 * comparator trip points, hysteresis, offset and delay at Vref 350, 400 and 500 mV
 
-* power the bias and the comparators, release PD at 0.1 us
-vsup vin 0 {vdd}
-vlogic vlogic 0 {vdd}
-vpd pdsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
+* power the bias and the comparators, release PD at 0.1 us; the supplies, PD and EN start
+* at 0 V and rise in 0.05 us, so the operating point at t = 0 is found directly
+vsup vin 0 pwl(0 0 0.05u {vdd})
+vlogic vlogic 0 pwl(0 0 0.05u {vdd})
+vpd pdsrc 0 pwl(0 0 0.05u {vdd} 0.1u {vdd} 0.11u 0)
 rpd pdsrc pd 1k
 xbias vin 0 pd vbp vlp vlc bias
-ven ensrc 0 {vdd}
+ven ensrc 0 pwl(0 0 0.05u {vdd})
 ren ensrc en 1k
 
 * give each reference level its own comparator, INN from a source through 10 kohm
@@ -80,7 +81,7 @@ end
 save v(vin) v(phase) i(vsup400) v(inp350) v(inn350) v(out350) v(inp400) v(inn400) v(out400) v(inp500) v(inn500) v(out500)
 stop when time > $&tpause
 tran 5n $&tend
-let vhalf = v(vin)[0] / 2
+let vhalf = v(vin)[length(v(vin)) - 1] / 2
 foreach level 350 400 500
   meas tran low$level find v(inn$level) when v(out$level)=$&vhalf rise=1 from=$&tstart to=$&tup
   meas tran high$level find v(inn$level) when v(out$level)=$&vhalf fall=1 from=$&tdown to=$&tup

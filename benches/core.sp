@@ -112,7 +112,7 @@ vmark mark 0 pwl(0 0 6.8u 0 6.801u 1 8.5u 1 8.501u 0 12u 0 12.001u 2 13.7u 2 13.
 set wr_singlescale
 set wr_vecnames
 save v(mark) v(p1) i(vout) v(vlp) v(vlc) v(vin)
-* steps of at most 2 ns; with 0.5 ns every typical ION moved by under 0.3%
+* steps of at most 2 ns; with 0.5 ns every typical ION moved by under 0.1%
 tran 2n 35.7u
 wrdata core.txt v(mark) v(p1) i(vout) v(vlp) v(vlc) v(vin)
 .endc

@@ -5,11 +5,13 @@ efficiency at Vin 1.0 V, Vout 400 mV and 6 uA after the return to 1/2
 .include $ROOT/benches/include/sources.spice
 
 * supplies, the logic supply is not counted
-vin vin 0 {vdd}
-vlogic vlogic 0 {vdd}
+* VIN, VLOGIC and PD start at 0 V and rise in 0.1 us, so the operating point at t = 0
+* has the converter unpowered and is found directly; it then powers up with PD high
+vin vin 0 pwl(0 0 0.1u {vdd})
+vlogic vlogic 0 pwl(0 0 0.1u {vdd})
 
 * power-down released at 1 us
-vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpd pdsource 0 pwl(0 0 0.1u {vdd} 1u {vdd} 1.01u 0)
 rpd pdsource pd 1k
 xsources clk vref clock_reference level=0.4
 

@@ -5,11 +5,13 @@ line step 1.2, 0.9, 1.2 V with 1 us edges at 6 uA
 .include $ROOT/benches/include/sources.spice
 
 * the input and the logic supply follow the same steps at every corner
-vin vin 0 pwl(0 {1.2 + 0} 30u {1.2 + 0} 31u {0.9 + 0} 46u {0.9 + 0} 47u {1.2 + 0})
-vlogic vlogic 0 pwl(0 {1.2 + 0} 30u {1.2 + 0} 31u {0.9 + 0} 46u {0.9 + 0} 47u {1.2 + 0})
+* VIN, VLOGIC and PD start at 0 V and rise in 0.1 us, so the operating point at t = 0
+* has the converter unpowered and is found directly; it then powers up with PD high
+vin vin 0 pwl(0 0 0.1u {1.2 + 0} 30u {1.2 + 0} 31u {0.9 + 0} 46u {0.9 + 0} 47u {1.2 + 0})
+vlogic vlogic 0 pwl(0 0 0.1u {1.2 + 0} 30u {1.2 + 0} 31u {0.9 + 0} 46u {0.9 + 0} 47u {1.2 + 0})
 
 * power-down released at 1 us, at the input level
-vpd pdsource 0 pwl(0 {1.2 + 0} 1u {1.2 + 0} 1.01u 0)
+vpd pdsource 0 pwl(0 0 0.1u {1.2 + 0} 1u {1.2 + 0} 1.01u 0)
 rpd pdsource pd 1k
 xsources clk vref clock_reference level=0.4
 

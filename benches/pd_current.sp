@@ -5,11 +5,13 @@ input current in power-down with the ladder off
 .include $ROOT/benches/include/sources.spice
 
 * supplies, the logic supply is not counted
-vin vin 0 {vdd}
-vlogic vlogic 0 {vdd}
+* VIN, VLOGIC and PD start at 0 V and rise in 0.1 us, so the operating point at t = 0
+* has the converter unpowered and is found directly; it then powers up with PD high
+vin vin 0 pwl(0 0 0.1u {vdd})
+vlogic vlogic 0 pwl(0 0 0.1u {vdd})
 
 * power-down held for the whole run
-vpd pdsource 0 {vdd}
+vpd pdsource 0 pwl(0 0 0.1u {vdd})
 rpd pdsource pd 1k
 xsources clk vref clock_reference level=0.4
 

@@ -5,11 +5,13 @@ wake-up from power-down into 9 uA with Vout from 0 V
 .include $ROOT/benches/include/sources.spice
 
 * supplies
-vin vin 0 {vdd}
-vlogic vlogic 0 {vdd}
+* VIN, VLOGIC and PD start at 0 V and rise in 0.1 us, so the operating point at t = 0
+* has the converter unpowered and is found directly; it then powers up with PD high
+vin vin 0 pwl(0 0 0.1u {vdd})
+vlogic vlogic 0 pwl(0 0 0.1u {vdd})
 
 * power-down released at 1 us
-vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpd pdsource 0 pwl(0 0 0.1u {vdd} 1u {vdd} 1.01u 0)
 rpd pdsource pd 1k
 xsources clk vref clock_reference level=0.4
 

@@ -77,7 +77,8 @@ def measure():
     times = wave.column(waves, "time")
     phase = wave.column(waves, "v(phase)")
     falling, rising, down, up = (phase_window(times, phase, number) for number in (1, 2, 3, 4))
-    threshold = wave.column(waves, "v(vin)")[0] / 2
+    # half the supply, read at the end of the run, after the supply has risen
+    threshold = wave.column(waves, "v(vin)")[-1] / 2
 
     for level in LEVELS:
         label = f"Vref {level} mV"

@@ -99,7 +99,7 @@ def timeline(comparators):
     return sorted(time for time in times if 0 <= time <= END)
 
 
-def write(folder, units, supply_low=0.40e-6, supply_high=0.55e-6, columns=None, drop=None):
+def write(folder, units, supply_low=0.40e-6, supply_high=0.55e-6, columns=None, drop=None, rise=0.0):
     """Write comparator.txt for three comparators at 350, 400 and 500 mV."""
     names = ["time", "v(vin)", "v(phase)", "i(vsup400)"]
     for level in comparator.LEVELS:
@@ -109,7 +109,8 @@ def write(folder, units, supply_low=0.40e-6, supply_high=0.55e-6, columns=None, 
         handle.write(" ".join(kept) + "\n")
         for time in timeline(units.values()):
             supply = supply_high if STEP1 + 1e-7 <= time < STEP2 + 1e-7 else supply_low
-            row = {"time": time, "v(vin)": VIN, "v(phase)": phase(time), "i(vsup400)": supply}
+            vin = VIN * min(1.0, time / rise) if rise else VIN
+            row = {"time": time, "v(vin)": vin, "v(phase)": phase(time), "i(vsup400)": supply}
             for level, unit in units.items():
                 row[f"v(inp{level})"] = unit.ref
                 row[f"v(inn{level})"] = pwl(unit.inn, time)
@@ -165,6 +166,15 @@ class Figures(unittest.TestCase):
     def test_supply_worse_state(self):
         """iin_ua is the higher of the two static states"""
         self.assertAlmostEqual(self.figures["iin_ua"][0], 0.55, delta=1e-4)
+
+    def test_supply_rising_from_zero(self):
+        """the output threshold is half the risen supply when VIN starts at 0 V"""
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, standard(), rise=0.05e-6)
+            figures = run(folder)
+        self.assertAlmostEqual(figures["offset_mv"][0], -5.5, delta=0.01)
+        for found, expected in zip(figures["delay_ns"], (70.0, 80.0, 45.0)):
+            self.assertAlmostEqual(found, expected, delta=0.2)
 
     def test_supply_other_order(self):
         """iin_ua keeps the higher state when OUT low draws more"""

@@ -18,11 +18,17 @@ Overshoot above the upper trip point
 Load step window inside the slow wake-up
    With the cascoded limiters the slow corner carries less current, and at 16 µs, where the judged window began, VOUT was still rising (338 mV). The load step now holds 0 µA until 39 µs and is judged from 24 µs, after the wake-up has settled at every corner, and each load segment still lasts 15 µs. The line step, whose wake-up at 6 µA and 1.2 V ends near 22.5 µs at the slow corner, is judged from 24 µs, ahead of its first input step at 30 µs.
 
-Operating points found only by the transient fallback (open)
-   In the load step, efficiency, wake-up and comparator benches ngspice reaches its operating point only through its transient fallback, which signoff notes. Every whole-circuit bench holds PD high for its first microsecond, so the nonoverlap latch and the controller start from a defined state before anything is judged, but the cause has not been traced yet.
+Operating points found only by the transient fallback
+   In the load step, efficiency, wake-up and comparator benches ngspice reached its operating point only through its transient fallback, which signoff noted. With steps of at most 10 ns and reltol 1e-4 the fallback failed as well, at the slow corner, in eight runs out of eight. The benches now start with VIN, VLOGIC and PD at 0 V and raise them in 0.1 µs (0.05 µs in the comparator bench), so the operating point at t = 0 has the circuit unpowered and is found directly, and the circuit then powers up with PD high. Every whole-circuit bench still holds PD high until 1 µs, so the nonoverlap latch and the controller start from a defined state before anything is judged. Which node kept the powered operating point from converging was not traced.
 
 Runs over their time-out in CI
-   A whole-circuit run took 15 to 17 CPU minutes with steps of at most 2 ns and reltol 1e-4, above the plan's budget of 10, and the CI machine ran more runs at once than it had cores, so the efficiency run at typical stopped at its 20-minute time-out and the sign-off failed. The whole-circuit decks now take steps of at most 10 ns, and the configuration sets reltol 1e-3, ngspice's default. On the typical load step this took a run from 16.6 to 6.9 CPU minutes and moved the band from 379.2 to 415.5 mV to 378.8 to 415.3 mV. One kit inverter now stands for each controller output cell instead of two, which took the run to 5.6 CPU minutes. The comparator's ramps now run at 4 mV/µs with steps of at most 5 ns, which took a mismatch sample from 30 to 7.5 CPU seconds; the offset sigma stayed at 2.07 mV, and the typical delay went from 54.9 to 53.8 ns. The power stage bench takes steps of at most 2 ns instead of 0.5 ns, which took its typical run from 4.4 to 2.2 CPU minutes and moved every ION by under 0.3%. ``make test`` now gives ``signoff run`` one job a core. The load step and power stage figures come from copies of the signoff run folder run by hand with the options changed, and the comparator figures from ``signoff sim`` at typical.
+   A whole-circuit run took 15 to 17 CPU minutes with steps of at most 2 ns, above the plan's budget of 10, and the CI machine ran more runs at once than it had cores, so the efficiency run at typical stopped at its 20-minute time-out and the sign-off failed. ``make test`` now gives ``signoff run`` one job a core, and the whole-circuit benches have a time-out of 30 minutes, the longest that signoff allows. The whole-circuit decks take steps of at most 10 ns; on the typical load step this moved the band from 379.2 to 415.5 mV to 378.9 to 415.5 mV. One kit inverter now stands for each controller output cell instead of two. With both, the typical load step takes 11.7 CPU minutes, still above the plan's budget. The comparator's ramps now run at 4 mV/µs with steps of at most 5 ns, which took a mismatch sample from 30 to 9.7 CPU seconds; the offset sigma stayed at 2.07 mV and the typical delay went from 54.9 to 53.8 ns. The power stage bench takes steps of at most 2 ns instead of 0.5 ns, which took its typical run from 6.8 to 4.5 CPU minutes and moved every ION by under 0.1%. The load step and power stage figures at other settings come from copies of the signoff run folder run by hand.
+
+A looser tolerance stopped runs
+   With reltol 1e-3, ngspice's default, the typical load step took 6.9 CPU minutes, but in the sign-off run the line step at the slow corner stopped at 24.8 µs with "Timestep too small", while the main comparator was switching. A run of its first 30 µs with the iteration limit raised to 40 stopped at the same point. Ten more runs of its first 30 µs at reltol 1e-3, with the largest step moved between 4.8 and 10.1 ns or a capacitance of 10 or 100 aF added to every node, stopped once more, at 23.4 µs with 10 aF. ngspice named no node, and the cause has not been traced. The tolerance stays at reltol 1e-4, at which no run has stopped part-way, in the earlier sign-off runs or in this work.
 
 Efficiency read from part of a burst pattern
-   The efficiency was the mean power from 1 µs after the return to 1/2 to the end of the run. The bursts are unequal: a burst that ends after P1 leaves the flying capacitors charged, and the next one draws less from VIN. At typical the input charge of single ripple cycles ranged from 4.7 to 12.7 pC, and the two ends of the window also found the output capacitor at different voltages. Five runs of the same typical deck with different step and tolerance settings read 53.7 to 57.5% this way. The efficiency is now taken between two rising crossings of the ripple's middle that are at least 10 µs apart. Of all such pairs, it takes the one whose flying capacitors store the most nearly equal energy, per second of window, so that charge still stored at the end is not counted as spent. The bench saves the flying capacitors' plates for this. The same five runs now read 57.7 to 58.8%; the tightest (2 ns, reltol 1e-4) read 58.5% and the sign-off settings 57.7%. These five runs were copies of the signoff run folder run by hand.
+   The efficiency was the mean power from 1 µs after the return to 1/2 to the end of the run. The bursts are unequal: a burst that ends after P1 leaves the flying capacitors charged, and the next one draws less from VIN. At typical the input charge of single ripple cycles ranged from 4.7 to 12.7 pC, and the two ends of the window also found the output capacitor at different voltages. Five runs of the same typical deck with different step and tolerance settings read 53.7 to 57.5% this way. The efficiency is now taken between two rising crossings of the ripple's middle that are at least 10 µs apart. Of all such pairs, it takes the one whose flying capacitors store the most nearly equal energy, per second of window, so that charge still stored at the end is not counted as spent. The bench saves the flying capacitors' plates for this. The same five runs now read 57.7 to 58.8%; the tightest (2 ns, reltol 1e-4) read 58.5%, and the sign-off settings (10 ns, reltol 1e-4) 58.1%. These five runs were copies of the signoff run folder run by hand.
+
+The 1/3 case ended before the stage reached 1/3
+   The bench third reached 1/3 before 67.5 µs in the first sign-off run, but at 68.7 µs in the second, so the post found EN1C low at 67.5 µs and the row had no value. The step down depends on when the idle windows close, which moves with the run. The 9 µA step now comes at 80 µs and the window is judged from 78 to 96 µs, with EN1C required high at 79.5 µs; at typical the stage reached 1/3 at 69.0 µs and Vout stayed within 330.7 to 359.1 mV.
