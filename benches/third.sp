@@ -16,7 +16,7 @@ rpd pdsource pd 1k
 xsources clk vref clock_reference level=0.35
 
 * A light load lets the loop-gated precharge run, so the stage can reach 1/3;
-* the second step down came before 67.5 us in one run and at 68.7 and 69.0 us in two others,
+* the second step down came at 66.5, 68.7 and 69.0 us in three runs and before 67.5 us in a fourth,
 * so 9 uA waits until 80 us
 vfeed feedsupply 0 {1.2 + 0}
 iload feedsupply feed pwl(0 3u 80u 3u 80.05u 9u)

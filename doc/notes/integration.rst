@@ -31,4 +31,4 @@ Efficiency read from part of a burst pattern
    The efficiency was the mean power from 1 µs after the return to 1/2 to the end of the run. The bursts are unequal: a burst that ends after P1 leaves the flying capacitors charged, and the next one draws less from VIN. At typical the input charge of single ripple cycles ranged from 4.7 to 12.7 pC, and the two ends of the window also found the output capacitor at different voltages. Five runs of the same typical deck with different step and tolerance settings read 53.7 to 57.5% this way. The efficiency is now taken between two rising crossings of the ripple's middle that are at least 10 µs apart. Of all such pairs, it takes the one whose flying capacitors store the most nearly equal energy, per second of window, so that charge still stored at the end is not counted as spent. The bench saves the flying capacitors' plates for this. The same five runs now read 57.7 to 58.8%; the tightest (2 ns, reltol 1e-4) read 58.5%, and the sign-off settings (10 ns, reltol 1e-4) 58.1%. These five runs were copies of the signoff run folder run by hand.
 
 The 1/3 case ended before the stage reached 1/3
-   The bench third reached 1/3 before 67.5 µs in the first sign-off run, but at 68.7 µs in the second, so the post found EN1C low at 67.5 µs and the row had no value. The step down depends on when the idle windows close, which moves with the run. The 9 µA step now comes at 80 µs and the window is judged from 78 to 96 µs, with EN1C required high at 79.5 µs; at typical the stage reached 1/3 at 69.0 µs and Vout stayed within 330.7 to 359.1 mV.
+   The bench third reached 1/3 before 67.5 µs in the first sign-off run, but at 68.7 µs in the second, so the post found EN1C low at 67.5 µs and the row had no value. The step down depends on when the idle windows close, which moves with the run. The 9 µA step now comes at 80 µs and the window is judged from 78 to 96 µs, with EN1C required high at 79.5 µs. In the sign-off run of commit 5ac92b0 the stage reached 1/3 at 66.5 µs, and Vout stayed within 330.7 to 358.5 mV.

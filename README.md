@@ -20,22 +20,22 @@ A power stage of nine switches and two 100 pF flying capacitors moves charge int
 
 ## Results
 
-Every figure below is from the schematic: the leaf cells as netlisted from xschem, with estimated wire loads, and no layout extracted. The table is the spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit 4ba2b29, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. The rows after the stretch rows are the project's own: the power stage alone, and two mode changes at Vin 1.2 V. The model, the controller's logic bench, its reset test and the flow are not built yet, so their rows are not measured and stand in signoff/pending.
+Every figure below is from the schematic: the leaf cells as netlisted from xschem, with estimated wire loads, and no layout extracted. The table is the spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit 5ac92b0, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. The rows after the stretch rows are the project's own: the power stage alone, and two mode changes at Vin 1.2 V. The model, the controller's logic bench, its reset test and the flow are not built yet, so their rows are not measured and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: highest Vout | at most 0.43 | 0.41546 | V | typical vdd=1.0 | 0.40998 | 0.41546 | met on the schematic |
-| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: lowest Vout | at least 0.37 | 0.3792 | V | typical vdd=1.0 | 0.3792 | 0.38243 | met on the schematic |
-| Load step at the typical corner: highest Vout | at most 0.43 | 0.41546 | V | typical vdd=1.0 | 0.41546 | 0.41546 | met on the schematic |
-| Load step at the typical corner: lowest Vout | at least 0.37 | 0.3792 | V | typical vdd=1.0 | 0.3792 | 0.3792 | met on the schematic |
-| Line step 1.2, 0.9, 1.2 V at 6 uA: highest Vout | at most 0.44 | 0.4203 | V | typical | 0.40925 | 0.4203 | met on the schematic |
-| Line step 1.2, 0.9, 1.2 V at 6 uA: lowest Vout | at least 0.365 | 0.37905 | V | fast | 0.37905 | 0.38248 | met on the schematic |
-| Efficiency at Vin 1.0 V, Vout 400 mV, 6 uA, every transistor block counted | at least 50 | 54.984 | % | fast vdd=1.0 | 54.984 | 59.935 | met on the schematic |
-| From power-down release, Vout from 0 V, 9 uA: time after which Vout stays within 370 to 430 mV | at most 30 | 22.794 | us | slow | 12.992 | 22.794 | met on the schematic |
-| Input current in power-down, ladder off | at most 500 | 109.03 | nA | fast vdd=1.2 | 109.03 | 109.03 | met on the schematic |
-| Input current in regulation at no load | at most 1.2 | 0.75673 | uA | typical vdd=1.0 | 0.75673 | 0.75673 | met on the schematic |
-| Comparator trip-point offset, untrimmed, fixed-seed mismatch at Vin 1.0 V | at most 3 | 2.0671 | mV | typical vdd=1.0, sigma of 40 samples | 2.0671 | 2.0671 | met on the schematic |
-| Comparator delay, input stepped 20 mV beyond each trip point | at most 96 | 86.338 | ns | slow | 42.85 | 86.338 | met on the schematic |
+| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: highest Vout | at most 0.43 | 0.4157 | V | typical vdd=1.0 | 0.40925 | 0.4157 | met on the schematic |
+| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: lowest Vout | at least 0.37 | 0.3792 | V | fast vdd=1.0 | 0.3792 | 0.38239 | met on the schematic |
+| Load step at the typical corner: highest Vout | at most 0.43 | 0.4157 | V | typical vdd=1.0 | 0.4157 | 0.4157 | met on the schematic |
+| Load step at the typical corner: lowest Vout | at least 0.37 | 0.38053 | V | typical vdd=1.0 | 0.38053 | 0.38053 | met on the schematic |
+| Line step 1.2, 0.9, 1.2 V at 6 uA: highest Vout | at most 0.44 | 0.42199 | V | typical | 0.40856 | 0.42199 | met on the schematic |
+| Line step 1.2, 0.9, 1.2 V at 6 uA: lowest Vout | at least 0.365 | 0.37811 | V | typical | 0.37811 | 0.38394 | met on the schematic |
+| Efficiency at Vin 1.0 V, Vout 400 mV, 6 uA, every transistor block counted | at least 50 | 53.591 | % | fast vdd=1.0 | 53.591 | 59.611 | met on the schematic |
+| From power-down release, Vout from 0 V, 9 uA: time after which Vout stays within 370 to 430 mV | at most 30 | 22.733 | us | slow | 13.023 | 22.733 | met on the schematic |
+| Input current in power-down, ladder off | at most 500 | 109.1 | nA | fast vdd=1.2 | 109.1 | 109.1 | met on the schematic |
+| Input current in regulation at no load | at most 1.2 | 0.75722 | uA | typical vdd=1.0 | 0.75722 | 0.75722 | met on the schematic |
+| Comparator trip-point offset, untrimmed, fixed-seed mismatch at Vin 1.0 V | at most 3 | 2.0703 | mV | typical vdd=1.0, sigma of 40 samples | 2.0703 | 2.0703 | met on the schematic |
+| Comparator delay, input stepped 20 mV beyond each trip point | at most 96 | 85.335 | ns | slow | 41.859 | 85.335 | met on the schematic |
 | Bias start-up: from power-down release until the comparator tail current is within 10% of its final value and VLP within 10 mV of its own | at most 4 | 3.2466 | us | slow | 2.2224 | 3.2466 | met on the schematic |
 | Mean Vout of the real-number model against the transistors on the load-step bench | at most 5 |  | mV |  |  |  | not measured |
 | Self-checking controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -43,21 +43,21 @@ Every figure below is from the schematic: the leaf cells as netlisted from xsche
 | Controller after the stock OpenROAD flow: worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Controller after the stock OpenROAD flow: worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Controller after the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Efficiency at the typical corner, stretch | at least 65 | 57.434 | % | typical vdd=1.0 | 57.434 | 57.434 | missed on the schematic (stretch) |
-| Vout ripple peak to peak at Vin 1.0 V and 6 uA, stretch | at most 30 | 33.069 | mV | typical vdd=1.0 | 26.977 | 33.069 | missed on the schematic (stretch) |
-| Comparator hysteresis, about 15 mV | at least 10, at most 20 | 13.378 | mV | slow | 13.378 | 16.51 | met on the schematic (stretch) |
+| Efficiency at the typical corner, stretch | at least 65 | 58.344 | % | typical vdd=1.0 | 58.344 | 58.344 | missed on the schematic (stretch) |
+| Vout ripple peak to peak at Vin 1.0 V and 6 uA, stretch | at most 30 | 34.605 | mV | typical vdd=1.0 | 27.708 | 34.605 | missed on the schematic (stretch) |
+| Comparator hysteresis, about 15 mV | at least 10, at most 20 | 16.987 | mV | typical | 14.003 | 16.987 | met on the schematic (stretch) |
 | Model only: largest distance of Vout from Vref on the load-step stimulus at Vref 350 mV | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | Model only: largest distance of Vout from Vref on the load-step stimulus at Vref 500 mV | at most 30 |  | mV |  |  |  | not measured (stretch) |
-| Power stage alone: ION at 1/2 and the corner's Vin, at most 40 uA so the overshoot leaves room for offset | at most 40 | 37.381 | uA | fast | 19.714 | 37.381 | met on the schematic |
-| Power stage alone: ION at 2/3 and the corner's Vin | at most 40 | 28.686 | uA | fast | 18.239 | 28.686 | met on the schematic |
-| Power stage alone: ION at 1/2 and Vin 1.2 V | at most 40 | 39.327 | uA | fast | 27.88 | 39.327 | met on the schematic |
-| Power stage alone: ION at 2/3 and Vin 1.2 V, where an NMOS beside the limiter would bypass it | at most 40 | 29.216 | uA | fast | 20.106 | 29.216 | met on the schematic |
-| Power stage alone: ION at 2/3 and the corner's Vin, at least 18 uA for the wake-up with 9 uA in 30 us | at least 18 | 18.239 | uA | slow | 18.239 | 28.686 | met on the schematic |
-| Power stage alone: ION at 1/2 and Vin 1.0 V, at least 12 uA so the idle window returns the stage to 1/2 at 6 uA | at least 12 | 25.829 | uA | slow | 25.829 | 32.7 | met on the schematic |
-| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: lowest Vout | at least 0.37 | 0.37817 | V | typical vdd=1.2 | 0.37817 | 0.37817 | met on the schematic |
-| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: highest Vout | at most 0.43 | 0.41455 | V | typical vdd=1.2 | 0.41455 | 0.41455 | met on the schematic |
-| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: lowest Vout, band Vref - 30 mV | at least 0.32 | 0.33065 | V | typical vdd=1.2 | 0.33065 | 0.33065 | met on the schematic |
-| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: highest Vout, band Vref + 30 mV | at most 0.38 | 0.35853 | V | typical vdd=1.2 | 0.35853 | 0.35853 | met on the schematic |
+| Power stage alone: ION at 1/2 and the corner's Vin, at most 40 uA so the overshoot leaves room for offset | at most 40 | 37.366 | uA | fast | 19.713 | 37.366 | met on the schematic |
+| Power stage alone: ION at 2/3 and the corner's Vin | at most 40 | 28.679 | uA | fast | 18.242 | 28.679 | met on the schematic |
+| Power stage alone: ION at 1/2 and Vin 1.2 V | at most 40 | 39.321 | uA | fast | 27.876 | 39.321 | met on the schematic |
+| Power stage alone: ION at 2/3 and Vin 1.2 V, where an NMOS beside the limiter would bypass it | at most 40 | 29.211 | uA | fast | 20.104 | 29.211 | met on the schematic |
+| Power stage alone: ION at 2/3 and the corner's Vin, at least 18 uA for the wake-up with 9 uA in 30 us | at least 18 | 18.242 | uA | slow | 18.242 | 28.679 | met on the schematic |
+| Power stage alone: ION at 1/2 and Vin 1.0 V, at least 12 uA so the idle window returns the stage to 1/2 at 6 uA | at least 12 | 25.829 | uA | slow | 25.829 | 32.696 | met on the schematic |
+| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: lowest Vout | at least 0.37 | 0.37962 | V | typical vdd=1.2 | 0.37962 | 0.37962 | met on the schematic |
+| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: highest Vout | at most 0.43 | 0.41417 | V | typical vdd=1.2 | 0.41417 | 0.41417 | met on the schematic |
+| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: lowest Vout, band Vref - 30 mV | at least 0.32 | 0.33068 | V | typical vdd=1.2 | 0.33068 | 0.33068 | met on the schematic |
+| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: highest Vout, band Vref + 30 mV | at most 0.38 | 0.3585 | V | typical vdd=1.2 | 0.3585 | 0.3585 | met on the schematic |
 
 ## Ports
 
@@ -84,6 +84,8 @@ Run the main job, the load step at the typical corner, which prints the highest 
 Run the tests, which is what CI does (build everything, run the measurement tests, then `signoff run` on each configuration in signoff/):
 
     make test
+
+`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 38 minutes of wall time and about 210 CPU minutes, so a machine with fewer cores takes longer than the 30 minutes that CI aims at. Its longest single run, the 1/3 case, took about 17 minutes.
 
 ## Files
 
