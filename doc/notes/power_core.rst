@@ -129,7 +129,7 @@ Switch resistance at the slow corner and 0.9 V, with 10 mV across the closed swi
 Testbench
 ---------
 
-benches/core.sp runs the nonoverlap generator and the power core with the bias cell making VLP and VLC. PHI is a 2.6 MHz square through 1 kohm, RUN and CMP are held high through 10 kohm, and the enables come from bench sources through transistor copies of the controller's output cells on a logic supply that follows VIN. A bench source holds VOUT at 400 mV. The bench releases PD at 0.1 us, then steps through six settings and marks a window of at least three whole cycles in each. measure/core.py prints the mean current into VOUT over whole P1-to-P1 cycles in each window. Run it with ``signoff sim signoff/sc_converter.toml core --corner typical``. One corner takes about 3.5 CPU minutes.
+benches/core.sp runs the nonoverlap generator and the power core with the bias cell making VLP and VLC. PHI is a 2.6 MHz square through 1 kohm, RUN and CMP are held high through 10 kohm, and the enables come from bench sources through transistor copies of two kit inv_1 on a logic supply that follows VIN. The whole-circuit benches now stand for each controller output cell with one inv_1, driven with the complement of its bit; in both, the enable lines are driven by the same last stage, and the core bench was not changed to match. A bench source holds VOUT at 400 mV. The bench releases PD at 0.1 us, then steps through six settings and marks a window of at least three whole cycles in each. measure/core.py prints the mean current into VOUT over whole P1-to-P1 cycles in each window. Run it with ``signoff sim signoff/sc_converter.toml core --corner typical``. With steps of at most 2 ns, one corner took 4.5 CPU minutes at typical in a ``signoff sim`` run.
 
 .. list-table::
    :header-rows: 1
