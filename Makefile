@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller main test unit smoke clean
+.PHONY: all netlists controller main test unit smoke ranges clean
 
 all: netlists controller
 
@@ -63,6 +63,11 @@ test: all unit smoke
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Line drops at the ends of the Vref range, outside CI
+ranges: all
+	signoff sim benches/ranges.toml drop_high --corner typical
+	signoff sim benches/ranges.toml drop_low --corner typical
 
 clean:
 	rm -rf build

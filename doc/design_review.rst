@@ -77,3 +77,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - High
      - Six precharge cycles, then P2 on CF1 alone until CMP next falls, then the whole 1/2 set.
      - load_step at fast and slow passes through the step down
+   * - R6
+     - At Vref 500 mV and 6 µA, or at 1/3 with Vref 350 mV and 3 µA, a drop of Vin from 1.2 to 0.9 V leaves the stage at a ratio that cannot reach Vref, and A and B conduct backwards until the step up, so Vout falls to 436 mV (against 470) or 303 mV (against 320).
+     - High
+     - The step-up rule is kept. The backward flow is not stopped yet, because a series diode costs the headroom of the 2/3 limiters and a running tap check costs the efficiency at fast. Without it the low end would hold about 324 mV, and the high end still falls to about 453 mV on the load alone.
+     - drop_high and drop_low at typical (``make ranges``), both missed and listed in signoff/pending
+   * - R8
+     - The output capacitor is four cap_cmim of 258 by 258 µm, above the 5,625 µm² that the kit's rule MIM.g allows a MIM device.
+     - Medium
+     - The output capacitor is 48 units of 74.5 by 74.5 µm (5,550 µm² each), 400.2 pF against 399.5 pF before.
+     - the top-level netlist, spice/sc_converter.spice

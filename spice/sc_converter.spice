@@ -21,10 +21,56 @@ xcore VIN VSS VOUT vlp vlc p1 p1b p2 p2b PD disch
 + en1a en1b en1c en1d en1e en1f en1g en1h en1i
 + en2a en2b en2c en2d en2e en2f en2g en2h en2i power_core
 
-* output capacitor, four 100 pF MIM plates with Metal5 on ground
-xcout1 VOUT VSS cap_cmim w=258u l=258u
-xcout2 VOUT VSS cap_cmim w=258u l=258u
-xcout3 VOUT VSS cap_cmim w=258u l=258u
-xcout4 VOUT VSS cap_cmim w=258u l=258u
+* output capacitor
+* Forty-eight MIM units of 74.5 by 74.5 um (5,550 um2, under the 5,625 um2 that
+* rule MIM.g allows a device) make 400 pF, with Metal5 on ground.
+xcout1 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout2 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout3 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout4 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout5 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout6 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout7 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout8 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout9 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout10 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout11 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout12 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout13 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout14 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout15 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout16 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout17 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout18 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout19 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout20 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout21 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout22 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout23 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout24 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout25 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout26 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout27 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout28 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout29 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout30 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout31 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout32 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout33 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout34 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout35 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout36 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout37 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout38 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout39 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout40 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout41 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout42 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout43 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout44 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout45 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout46 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout47 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout48 VOUT VSS cap_cmim w=74.5u l=74.5u
 
 .ends sc_converter

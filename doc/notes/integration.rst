@@ -32,3 +32,8 @@ Efficiency read from part of a burst pattern
 
 The 1/3 case ended before the stage reached 1/3
    The bench third reached 1/3 before 67.5 µs in the first sign-off run, but at 68.7 µs in the second, so the post found EN1C low at 67.5 µs and the row had no value. The step down depends on when the idle windows close, which moves with the run. The 9 µA step now comes at 80 µs and the window is judged from 78 to 96 µs, with EN1C required high at 79.5 µs. In the sign-off run of commit 5ac92b0 the stage reached 1/3 at 66.5 µs, and Vout stayed within 330.7 to 358.5 mV.
+
+Line drop at the ends of the Vref range
+   The line step row runs at Vref 400 mV, where 1/2 still holds at Vin 0.9 V and 1/3 is never chosen. At either end of the Vref range a drop of Vin leaves the stage at a ratio that cannot reach Vref, and in P1 the top plates then sit above VIN, so A and B conduct backwards and the stage takes charge out of the output until the step up. The step up keeps its rule of four full cycles and the change, about 1.7 µs. ``make ranges`` runs two cases at typical on the schematic (benches/ranges.toml, outside CI). In drop_high the stage is back at 1/2 at 6 µA with Vref 500 mV and Vin 1.2 V, and Vin falls to 0.9 V in 1 µs at 50 µs. Vout fell from 505 to 436.2 mV (against 470 mV, Vref − 30 mV), stayed under 470 mV from 51.4 to 53.9 µs, and the stage reached 2/3 at 53.3 µs. In drop_low the stage is at 1/3 at 3 µA with Vref 350 mV, and Vin falls at 82 µs. Vout fell to 302.9 mV (against 320 mV) and the stage stepped up at 84.2 µs. Both figures are from the runs of commit 253d3f9's cells with the output capacitor as legal MIM units.
+
+   Between the end of the Vin edge and the step up, Vout fell at 23 mV/µs in drop_high and 26 mV/µs in drop_low, against 15 and 7.5 mV/µs that the load alone draws from 400 pF. Without the backward flow drop_low would end near 324 mV and meet its band, while drop_high would still fall to about 453 mV, because the load alone takes 26 mV from the output in the 1.7 µs before a step up can happen. The backward flow is not stopped yet. A series diode costs about 0.3 V of headroom, which the limiters need at 2/3 and 0.9 V (ION at least 18 µA), and a check of the present tap while the stage runs keeps the ladder and the check comparator on, about 0.3 µA, which the efficiency at fast (53.6% against 50%) cannot spare. Both cases stand in signoff/pending with these figures.
