@@ -15,9 +15,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller main test unit smoke clean
+.PHONY: all netlists controller layout main test unit smoke clean
 
-all: netlists controller
+all: netlists controller layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,18 @@ build/xschem/%.spice: cells/%.sch
 		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols not found"; exit 1; }
+
+# Draw the power core with the kit's Magic generators
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+
+layout: build/layout/power_core.gds
+
+build/layout/power_core.gds: layout/power_core.tcl
+	@mkdir -p build/layout
+	@echo "draw power_core"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) \
+		< /dev/null > power_core.log 2>&1 || { tail -20 power_core.log; exit 1; }
+	@grep -q '^wrote ' build/layout/power_core.log || { tail -20 build/layout/power_core.log; echo "$@: Magic wrote no GDS"; exit 1; }
 
 # Build the controller's d_cosim library with Verilator
 CONTROLLER_SOURCES := rtl/controller_cosim.sv rtl/controller.sv
