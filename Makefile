@@ -15,9 +15,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout main test unit smoke clean
+.PHONY: all netlists controller layout extracted plot main test unit smoke clean
 
-all: netlists controller layout
+all: netlists controller layout extracted
 
 netlists: $(NETLISTS)
 
@@ -41,6 +41,21 @@ build/layout/power_core.gds: layout/power_core.tcl
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) \
 		< /dev/null > power_core.log 2>&1 || { tail -20 power_core.log; exit 1; }
 	@grep -q '^wrote ' build/layout/power_core.log || { tail -20 build/layout/power_core.log; echo "$@: Magic wrote no GDS"; exit 1; }
+
+# Picture of the drawn core for the notes
+plot: doc/power_core_layout.png
+
+doc/power_core_layout.png: build/layout/power_core.gds layout/plot_power_core.py
+	klayout -zz -r layout/plot_power_core.py -rd gds=$< -rd png=$@
+
+# Extract the drawn core and fold its fingers back into multi-finger devices,
+# which simulate several times faster than one device a finger
+extracted: build/extracted/power_core_folded.spice
+
+build/extracted/power_core_folded.spice: build/layout/power_core.gds build/xschem/power_core.spice layout/fold_fingers.py
+	@echo "extract power_core"
+	@signoff extract signoff/power_core.toml power_core -D folded= --out build/layout/extract > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@$(PYTHON) -m layout.fold_fingers build/extracted/power_core.spice $@
 
 # Build the controller's d_cosim library with Verilator
 CONTROLLER_SOURCES := rtl/controller_cosim.sv rtl/controller.sv

@@ -340,7 +340,14 @@ foreach row [list $cas_a $cas_b] {
     hwire m1 [expr {$row - 0.22}] 1.0 [expr {$last - 0.4}] 0.16
 }
 vwire m1 1.2 [expr {$cas_b - 0.22 - 0.08}] [expr {$cas_a - 0.22 + 0.08}] 0.4
-hwire m1 $vlp_y 0.0 [expr {$lim_cx - $lim_half + 0.5}] 0.16
+
+# VLP enters on Metal2 under the supply plate and drops to the gate strap once
+set vlp_via_x 8.0
+hwire m1 $vlp_y [expr {$vlp_via_x - 0.2}] [expr {$lim_cx - $lim_half + 0.5}] 0.16
+via via1 m1 m2 $vlp_via_x $vlp_y 0.2 0.2 0.05
+hwire m2 $vlp_y 0.0 $vlp_via_x
+
+# Well tie and supply plate over the limiters
 rect ntap [expr {$stack_x}] [expr {$top_tap_y - 0.25}] $stack_end [expr {$top_tap_y + 0.25}]
 rect ntapc [expr {$stack_x + 0.1}] [expr {$top_tap_y - 0.13}] [expr {$stack_end - 0.1}] [expr {$top_tap_y + 0.13}]
 rect m1 [expr {$stack_x + 0.1}] [expr {$top_tap_y - 0.15}] [expr {$stack_end - 0.1}] [expr {$top_tap_y + 0.15}]
@@ -442,7 +449,7 @@ foreach net $ports {
         VIN { set y [ptrack_y VIN]; set layer m3 }
         VSS { set y [ntrack_y VSS]; set layer m3 }
         VOUT { set y [ntrack_y VOUT]; set layer m3 }
-        VLP { set y $vlp_y; set layer m1 }
+        VLP { set y $vlp_y; set layer m2 }
         VLC { set y [expr {$cas_a - 0.22}]; set layer m1 }
         default { set y [gate_track_y $net]; set layer m3 }
     }
