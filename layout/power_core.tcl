@@ -64,8 +64,9 @@ set nt 0.0
 set gate_tracks {yL closeL openL P1 P2 PD DISCH
     EN1A EN1B EN1C EN1D EN1E EN1F EN1G EN1H EN1I
     EN2A EN2B EN2C EN2D EN2E EN2F EN2G EN2H EN2I P1B P2B}
-set ntrack_list {VSS yL closeL openL VOUT B1 B2 T1 T2}
-set ptrack_list {VIN puL yL closeL openL VOUT B1 B2 T1 T2 ka kb}
+# Plate and output tracks keep two empty slots between them against coupling
+set ntrack_list {VSS yL closeL openL VOUT - - B1 - - B2 - - T1 - - T2}
+set ptrack_list {VIN puL yL closeL openL VOUT - - B1 - - B2 - - T1 - - T2 ka kb}
 set pb [expr {$nt + 2.6 + ([llength $gate_tracks] - 1) * 0.6}]
 set row_height 5.0
 set ptap_y [expr {$nt - $row_height - 1.05}]
