@@ -98,7 +98,7 @@ Sizes
      - 80 cap_cmim units of 28.8 by 28.8 each
      - 1.25 pF a unit, 99.9 pF an array, 8 by 10 in layout
 
-The schematic carries estimated loads of the kit's cparasitic: 0.6 pF on each bottom plate for the Metal5 plate over substrate (7.1 aF/um2 over about 72000 um2 and its edge), 50 fF on each top plate and 100 fF on VOUT for wiring.
+The core is drawn (see Layout), so its plate and wiring loads come from extraction and the schematic carries no estimated loads.
 
 At Vout the PMOS of a transmission gate is nearly off and the NMOS has only VIN - 0.4 V of gate drive. At the slow corner a minimum-length NMOS with 1 um fingers needs 300 kohm um there. The reverse short-channel effect lowers the threshold of longer devices, and 5 um fingers at 0.35 um need 14 kohm um.
 
@@ -129,7 +129,7 @@ Switch resistance at the slow corner and 0.9 V, with 10 mV across the closed swi
 Testbench
 ---------
 
-benches/core.sp runs the nonoverlap generator and the power core with the bias cell making VLP and VLC. PHI is a 2.6 MHz square through 1 kohm, RUN and CMP are held high through 10 kohm, and the enables come from bench sources through transistor copies of two kit inv_1 on a logic supply that follows VIN. The whole-circuit benches now stand for each controller output cell with one inv_1, driven with the complement of its bit; in both, the enable lines are driven by the same last stage, and the core bench was not changed to match. A bench source holds VOUT at 400 mV. The bench releases PD at 0.1 us, then steps through six settings and marks a window of at least three whole cycles in each. measure/core.py prints the mean current into VOUT over whole P1-to-P1 cycles in each window. Run it with ``signoff sim signoff/sc_converter.toml core --corner typical``. With steps of at most 2 ns, one corner took 4.5 CPU minutes at typical in a ``signoff sim`` run.
+benches/core.sp runs the nonoverlap generator and the power core with the bias cell making VLP and VLC. PHI is a 2.6 MHz square through 1 kohm, RUN and CMP are held high through 10 kohm, and the enables come from bench sources through transistor copies of two kit inv_1 on a logic supply that follows VIN. The whole-circuit benches now stand for each controller output cell with one inv_1, driven with the complement of its bit; in both, the enable lines are driven by the same last stage, and the core bench was not changed to match. A bench source holds VOUT at 400 mV. The bench releases PD at 0.1 us, then steps through six settings and marks a window of at least three whole cycles in each. measure/core.py prints the mean current into VOUT over whole P1-to-P1 cycles in each window. Run it with ``signoff sim signoff/sc_converter.toml core --corner typical``. With steps of at most 2 ns, one corner took 4.5 CPU minutes at typical in a ``signoff sim`` run on the schematic. The table below is from the schematic with its estimated wire loads, before the core was drawn. The figures on the extracted core are in Layout.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,79 @@ The ratio 1/3 needs about 1.25 V of Vin at 400 mV. Below that the top plate of C
 
 In power-down at the fast corner the core leaks 51 nA with VLP and VLC at VIN (a scratch deck with PD high and every enable low). With VLP left low the limiters stay on and the A and B switches leak, which raised it to 178 nA in the first cut, so the bias cell must pull VLP and VLC to VIN in power-down.
 
+Layout
+------
+
+layout/power_core.tcl draws the core in Magic, and ``make layout`` runs it to write build/layout/power_core.gds. Every device comes from the kit's Magic generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim), and every wire is placed by the script. ``make plot`` draws doc/power_core_layout.png from the GDS with KLayout.
+
+.. image:: ../power_core_layout.png
+   :width: 40%
+
+Floorplan
+~~~~~~~~~
+
+The two flying capacitors are equal arrays of 10 by 8 cap_cmim units of 28.8 by 28.8 um (829 um2 each, under the 5,625 um2 that MIM.g allows), CF1 above and CF2 below a centre row of 306 um. In each array the Metal5 bottom plates are joined by a Metal5 bus along the edge that faces the centre row (B1, B2), and the TopMetal1 top plates by a TopMetal1 bus next to it, which every column reaches with its own tab (T1, T2).
+
+The centre row holds, from the bottom: the NMOS channel, the NMOS row, the gate channel, the PMOS row, the PMOS channel and the limiter stacks. Along the rows there are nine slots, one for each driver and its switch, and a tenth for the two discharge NMOS. Each terminal drops on Metal2 to a Metal3 track of its net in the channel next to its row, and Metal4 risers join a net's tracks in different channels. The tracks of T1, B1, T2, B2 and VOUT keep two empty tracks (1.5 um) between them. T1, B1, T2, B2 and VOUT leave the channels on 1 um Metal4 risers at the right end, beyond the stacks, and climb to the buses of their array. Every port is labelled at the left edge, on Metal3 except VLP (Metal2) and VLC (Metal1). The substrate is tied only to VSS, under the NMOS row, and the one n-well is tied to VIN under the PMOS channel and above the limiters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Source
+   * - area_um2 of the drawn cell
+     - 176,380 um2
+     - signoff run of power_core.toml
+   * - width by height
+     - 306 by 577 um
+     - Magic's cell box
+
+Matching and shielding
+~~~~~~~~~~~~~~~~~~~~~~
+
+The limiters of A and B are one PMOS of 300 fingers of 1 by 0.5 um, whose drain stripes alternate between la and lb. Each drain serves the two fingers on either side of it, so A and B each have 150 fingers, spread evenly over the same 264 um of diffusion with the same sources and gate strap. Under each drain sits its cascode, two fingers of 0.3 by 0.25 um, in a row for A and a row for B.
+
+VLP is the gate strap along the top of the limiter row. It enters on Metal2 at the left, and a VIN Metal3 plate lies over both, with the n-well tie between the strap and the plate. VLC is the gate line of the two cascode rows, between the la buses and the ka and kb buses. The plate risers lie beyond the right end of the stacks, and P1, P2 and the driver outputs stay in the channels below them, so no switching net crosses VLP or VLC. The coupling that raised ION in the first cut came through the limiters' own gate-drain charge (see Design failures), and the layout adds almost nothing to it. In Magic's extraction VLP has 107.6 fF, of which 85.2 fF goes to VIN and 0.43 fF to T1, T2, B1, B2, P1, P2 and the driver outputs together. VLC has 101.2 fF, of which 50.5 fF goes to VIN and 0.23 fF to those switching nets.
+
+Extraction
+~~~~~~~~~~
+
+The extraction is capacitance only (parasitics "c"). The table compares the drawn loads with the estimates that the schematic carried before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Net
+     - Extracted, total
+     - Of which
+     - Former estimate
+   * - B1, B2
+     - 874 fF, 862 fF
+     - 576 fF to VSS, 258 fF to T1 or T2
+     - 0.6 pF to VSS
+   * - T1, T2
+     - 397 fF, 410 fF
+     - 85 fF, 97 fF to VSS
+     - 50 fF to VSS
+   * - VOUT
+     - 73 fF
+     - 22 fF to VSS, 15 fF to B1
+     - 100 fF to VSS
+
+The capacitance between a top and a bottom plate lies across a flying capacitor and costs no charge. With the plate tracks at the narrow pitch of the other tracks, B1 and T1 had 92 fF and 85 fF more, most of it to each other's tracks and to VOUT, and ION at 2/3 at slow was 17.95 uA instead of 17.99 uA (core bench, ``signoff run`` of power_core.toml before the change, and ``signoff sim`` at slow after it).
+
+Magic extracts every finger as a device of its own, 732 in all. The core bench with those ran for more than 24 CPU minutes at typical without finishing and was stopped, against 4.5 on the schematic. ``make extracted`` therefore runs ``signoff extract`` and then layout/fold_fingers.py, which writes the fingers that share model, gate, bulk, both diffusions, length and width back as one device of ng fingers with the summed width, junction areas and perimeters. That gives the schematic's 124 transistors with every capacitor of the extraction. The pex check of signoff compares the folded netlist with the schematic and with Magic's capacitance, and both configurations simulate it.
+
+Results on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias cell and the nonoverlap generator are not drawn, so the core bench runs them from the schematic beside the extracted core.
+
+{RESULTS}
+
 Design failures
 ---------------
 
@@ -197,3 +270,18 @@ Cascode alone removed a third of the kick
 
 Limiter current 14% high from the cascode gate charge
    In a scratch deck with the switches toggled at 2.6 MHz, a cascode unit of 0.5 by 0.5 um kicked VLC by 60 mV at each edge, through its overlap with the switch node, and the limiters followed their drain through DIBL. The cascode unit is now 0.3 by 0.25 um, and VLC has 1 pF to VIN and is fed through 7 Mohm, so that its ripple does not also pull VLP through R2.
+
+Contact pads under the Metal1 area rule on narrow fingers
+   The generator's contact stripes on the 0.3 um cascode fingers, and on the inner nodes of the 0.5 um AOI22 stack, cover less than the 0.09 um2 of M1.d, and KLayout's deck found 464 of them. The script lengthens every stripe of a device of 0.6 um or less away from its gates, and gives each inner node a Metal2 stub for M2.d.
+
+Metal2 notch at the first gate track
+   A 0.2 um drop between the 0.3 um pads of its Via1 and Via2, 0.18 um apart, left notches under M2.b. The gate drops are now 0.3 um wide.
+
+Cascode drops against switch drops on the ka and kb tracks
+   The cascode drains dropped to the ka and kb tracks in the PMOS channel, where the drains of switches A and B rose to the same tracks, and three pairs of columns came within 0.21 um. The stacks now have their own ka and kb buses, which Metal4 risers join to the channel tracks left of the first slot.
+
+Extracted core bench five times slower than the schematic
+   Magic writes each of the 300 limiter and 300 cascode fingers as a device, and the PSP model is evaluated once per device. The build folds parallel fingers back into multi-finger devices (see Extraction), which brought the core bench from more than 24 to about 10 CPU minutes a corner.
+
+ION at 2/3 at slow under 18 uA on the extracted core
+   The drawn core loads the plates more than the schematic's estimates did, mainly the top plates with 85 to 97 fF to VSS against 50 fF, and the limiter charge that these loads take is missing at VOUT. ION at 2/3 at slow fell from 18.24 uA (schematic with estimated loads) to 17.95 uA. Spacing the plate tracks brought it to 17.99 uA, still under the 18 uA of core_ion_twothirds_min. This is not fixed. The layout has no large load left to remove, so the fix belongs to the limiter current and its bias, which sit between this row and the 40 uA rows at fast.
