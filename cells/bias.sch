@@ -72,8 +72,8 @@ C {lab_pin.sym} 2020 230 0 0 {name=l43 lab=VC2}
 C {lab_pin.sym} 1980 260 0 0 {name=l44 lab=VC2}
 C {lab_pin.sym} 2020 290 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 2020 260 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M12 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 units, IREP = 0.1 uA} 60 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M12 l=2u w=4.02u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 units, IREP = 0.1 uA, 0.5% wider to offset the stacked replica} 60 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 490 0 0 {name=l47 lab=NC}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=NB}
 C {lab_pin.sym} 20 550 0 0 {name=l49 lab=VSS}
@@ -90,11 +90,11 @@ C {lab_pin.sym} 820 490 0 0 {name=l55 lab=VLCR}
 C {lab_pin.sym} 780 520 0 0 {name=l56 lab=PDB}
 C {lab_pin.sym} 820 550 0 0 {name=l57 lab=N12}
 C {lab_pin.sym} 820 520 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {limiter unit, 0.5 um long for a small channel charge} 1260 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M15 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica: 8 in series of 8 limiter units, the current of one unit on 32 um2 for matching} 1260 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 490 0 0 {name=l59 lab=VIN}
 C {lab_pin.sym} 1180 520 0 0 {name=l60 lab=VLP}
-C {lab_pin.sym} 1220 550 0 0 {name=l61 lab=LR}
+C {lab_pin.sym} 1220 550 0 0 {name=l61 lab=LR1}
 C {lab_pin.sym} 1220 520 0 0 {name=l62 lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 T {4.1 pF to VIN, takes the limiter channel charge} 1660 450 0 0 0.2 0.2 {}
@@ -374,6 +374,48 @@ C {lab_pin.sym} 20 2310 0 0 {name=l243 lab=VCR}
 C {lab_pin.sym} -20 2340 0 0 {name=l244 lab=PD}
 C {lab_pin.sym} 20 2370 0 0 {name=l245 lab=VSS}
 C {lab_pin.sym} 20 2340 0 0 {name=l246 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M57 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica stack, as M15} 60 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2830 0 0 {name=l247 lab=LR1}
+C {lab_pin.sym} -20 2860 0 0 {name=l248 lab=VLP}
+C {lab_pin.sym} 20 2890 0 0 {name=l249 lab=LR2}
+C {lab_pin.sym} 20 2860 0 0 {name=l250 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2860 0 0 {name=M58 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica stack, as M15} 460 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2830 0 0 {name=l251 lab=LR2}
+C {lab_pin.sym} 380 2860 0 0 {name=l252 lab=VLP}
+C {lab_pin.sym} 420 2890 0 0 {name=l253 lab=LR3}
+C {lab_pin.sym} 420 2860 0 0 {name=l254 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2860 0 0 {name=M59 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica stack, as M15} 860 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2830 0 0 {name=l255 lab=LR3}
+C {lab_pin.sym} 780 2860 0 0 {name=l256 lab=VLP}
+C {lab_pin.sym} 820 2890 0 0 {name=l257 lab=LR4}
+C {lab_pin.sym} 820 2860 0 0 {name=l258 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2860 0 0 {name=M60 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica stack, as M15} 1260 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2830 0 0 {name=l259 lab=LR4}
+C {lab_pin.sym} 1180 2860 0 0 {name=l260 lab=VLP}
+C {lab_pin.sym} 1220 2890 0 0 {name=l261 lab=LR5}
+C {lab_pin.sym} 1220 2860 0 0 {name=l262 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2860 0 0 {name=M61 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica stack, as M15} 1660 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2830 0 0 {name=l263 lab=LR5}
+C {lab_pin.sym} 1580 2860 0 0 {name=l264 lab=VLP}
+C {lab_pin.sym} 1620 2890 0 0 {name=l265 lab=LR6}
+C {lab_pin.sym} 1620 2860 0 0 {name=l266 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2860 0 0 {name=M62 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica stack, as M15} 2060 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 2830 0 0 {name=l267 lab=LR6}
+C {lab_pin.sym} 1980 2860 0 0 {name=l268 lab=VLP}
+C {lab_pin.sym} 2020 2890 0 0 {name=l269 lab=LR7}
+C {lab_pin.sym} 2020 2860 0 0 {name=l270 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2860 0 0 {name=M63 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica stack, as M15} 2460 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 2830 0 0 {name=l271 lab=LR7}
+C {lab_pin.sym} 2380 2860 0 0 {name=l272 lab=VLP}
+C {lab_pin.sym} 2420 2890 0 0 {name=l273 lab=LR}
+C {lab_pin.sym} 2420 2860 0 0 {name=l274 lab=VIN}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=PD}

@@ -3,7 +3,7 @@ Bias
 
 The bias cell (cells/bias.sch) is a weak-inversion beta multiplier on an rppd resistor. The reference diode M3 and the device M4, eight such units with its bulk at VSS, carry the same current, so the resistor drop is UT ln 8 and I0 = UT ln 8 / R. With R = 1.16 Mohm this gives 50 nA at typical, which is PTAT over rppd: 0.82 of typical at slow and 1.25 at fast. A PMOS bias unit (4 um wide, 1 um long, 50 nA) closes the loop, and its gate is VBP. Each comparator tail is eight of these units.
 
-The power-stage limiters take two levels from the cell. VLP is the gate of a cascoded replica: one limiter unit (1 um wide, 0.5 um long) in series with one cascode unit (0.3 um wide, 0.25 um long), whose drain is VLP itself. The replica carries IREP = 2 I0 = 0.1 uA, so a limiter of 150 units carries 15 uA at typical. IREP flows on from VLP through R2 (rppd, 1.9 Mohm) to the internal node VLCR and into a cascoded NMOS sink. The cascode gates of the replica sit at VLCR, so the limiter unit works at a VSD of IREP R2 less the cascode's excess VSG. IREP R2 is PTAT and free of the rppd corner, and it holds the limiter VSD between 4 and 5 UT at every corner: 0.10 V at slow and 0.14 V at fast. The limiters in the power stage see the same VSD, because their cascodes are 150 copies of the replica cascode at the same current density. VLC, the output for those cascodes, is VLCR through R4 (rhigh, about 7 Mohm) with 1 pF to VIN, so that the charge the cascode gates take at each switching edge, and the step of a VIN change, reach R2 only weakly. VLP has 4.1 pF to VIN.
+The power-stage limiters take two levels from the cell. VLP is the gate of a cascoded replica: a stack of limiter units (1 um wide, 0.5 um long) in series with one cascode unit (0.3 um wide, 0.25 um long), whose drain is VLP itself. The stack is eight devices in series, each of eight unit fingers, so it has the strength of one unit on 64 times its gate area. The replica carries IREP = 2 I0 = 0.1 uA, so a limiter of 150 units carries 15 uA at typical. The stack is about 0.5% stronger than a single unit at every corner, which lowers ILIM by 0.5%, so the IREP sink M12 is 0.5% wider than two units to restore it. IREP flows on from VLP through R2 (rppd, 1.9 Mohm) to the internal node VLCR and into a cascoded NMOS sink. The cascode gates of the replica sit at VLCR, so the limiter unit works at a VSD of IREP R2 less the cascode's excess VSG. IREP R2 is PTAT and free of the rppd corner, and it holds the limiter VSD between 4 and 5 UT at every corner: 0.10 V at slow and 0.14 V at fast. The limiters in the power stage see the same VSD, because their cascodes are 150 copies of the replica cascode at the same current density. VLC, the output for those cascodes, is VLCR through R4 (rhigh, about 7 Mohm) with 1 pF to VIN, so that the charge the cascode gates take at each switching edge, and the step of a VIN change, reach R2 only weakly. VLP has 4.1 pF to VIN.
 
 The IREP sink cascode M13 has its own gate VCR, made by an I0 / 4 unit into two diodes at the densities of M13 and M3. NC then sits 6 to 10 mV under NB at every corner, so IREP stays between 1.97 and 1.98 I0 at slow, typical and fast, and M13 keeps 0.1 V of VDS at slow, where VLCR is only 0.33 V.
 
@@ -68,11 +68,11 @@ Sizes
      - NMOS 1.4 / 1 um and 0.5 / 2 um
      - NC 10 mV under NB
    * - IREP sink
-     - NMOS 4 / 2 um, 2 fingers
-     - two units, 0.1 uA
-   * - replica limiter unit
-     - PMOS 1 / 0.5 um
-     - short for a small channel charge, area 0.5 um2 for matching
+     - NMOS 4.02 / 2 um, 2 fingers
+     - two units, 0.1 uA, 0.5% wider to offset the replica stack
+   * - replica limiter stack (M15, M57 to M63)
+     - PMOS 8 / 0.5 um, 8 fingers, 8 in series
+     - the strength of one limiter unit on 32 um2, for ILIM matching
    * - replica cascode unit
      - PMOS 0.3 / 0.25 um
      - little gate charge, VSG close to that of the limiter unit
@@ -110,7 +110,7 @@ Sizes
 Results
 -------
 
-These figures come from benches/bias.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml bias --corner typical,slow,fast``. The bench loads VBP with two comparator tails (one probed), and VLP and VLC with the two limiters of the power stage, each 150 limiter units and 150 cascode units, whose drains sit at 0.6 VIN. startup_us counts from PD crossing VIN/2 until the probed tail current stays within 10% of its final value and VLP and VLC within 10 mV of their own. ramp_startup_us counts from a 2 us supply ramp reaching 90% of VIN, with PD low.
+These figures come from benches/bias.sp on the schematic with the stacked replica, run with ``signoff sim signoff/sc_converter.toml bias --corner typical,slow,fast``. The bench loads VBP with two comparator tails (one probed), and VLP and VLC with the two limiters of the power stage, each 150 limiter units and 150 cascode units, whose drains sit at 0.6 VIN. startup_us counts from PD crossing VIN/2 until the probed tail current stays within 10% of its final value and VLP and VLC within 10 mV of their own. ramp_startup_us counts from a 2 us supply ramp reaching 90% of VIN, with PD low.
 
 .. list-table::
    :header-rows: 1
@@ -121,39 +121,206 @@ These figures come from benches/bias.sp on the schematic, run with ``signoff sim
      - Typical, 1.0 V
      - Fast, 1.2 V
    * - startup_us (limit 4 us)
-     - 3.25
-     - 2.30
+     - 3.28
      - 2.22
+     - 2.10
    * - ramp_startup_us
-     - 3.29
-     - 1.53
-     - 2.01
+     - 3.33
+     - 1.56
+     - 2.04
    * - iin_ua, bias with replica (limit 0.25 uA at typical)
      - 0.187
      - 0.233
-     - 0.319
+     - 0.320
    * - itail_na, one tail of 8 units
      - 327
      - 402
      - 501
    * - ilim_ua, one limiter of 150 units
-     - 12.24
-     - 15.06
-     - 18.38
+     - 12.25
+     - 15.07
+     - 18.35
    * - vlp_mv
      - 500
      - 662
      - 941
    * - vlc_mv
-     - 331
-     - 472
-     - 733
+     - 330
+     - 471
+     - 732
    * - pd_na, power-down current
-     - 0.01
+     - 0.07
      - 0.18
      - 7.2
 
-ILIM spreads 0.81 and 1.22 of typical, within 2% of the tail current, because the replica and the limiters now work at the same VSD. VLC relaxes by a few millivolts over some 20 us after the boost, through R4 and its 1 pF, so the final values above are read at 20 us. Two crossings were run outside the sign-off with ``--at vdd=...``: at fast and 0.9 V, startup_us is 2.83 and ramp_startup_us 3.03, and at slow and 1.2 V, startup_us is 2.76 and ramp_startup_us 2.44. No mismatch run was made on the bias. A single replica unit of 0.5 um2 sets a one-sigma ILIM spread of about 9% from the kit's PMOS coefficient (2.2 mV um), against 6.5% for the former 1 um2 unit.
+ILIM spreads 0.81 and 1.22 of typical, within 2% of the tail current, because the replica and the limiters now work at the same VSD. VLC relaxes by a few millivolts over some 20 us after the boost, through R4 and its 1 pF, so the final values above are read at 20 us. Two crossings were run outside the sign-off with ``--at vdd=...``: at fast and 0.9 V, startup_us is 2.86 and ramp_startup_us 3.06, and at slow and 1.2 V, startup_us is 2.70 and ramp_startup_us 2.37.
+
+The rows that ILIM and the bias current feed were run again with this cell, on the schematic: the core bench with ``signoff sim signoff/sc_converter.toml core --corner typical,slow,fast``, and pd_current at fast and iq at typical in the same way. ION moved by at most 0.3% from the former cell (README figures of commit 5ac92b0).
+
+.. list-table:: Rows fed by the bias, schematic
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Slow, 0.9 V
+     - Typical, 1.0 V
+     - Fast, 1.2 V
+     - Limit
+   * - core.ion_half_ua (uA)
+     - 19.71
+     - 30.02
+     - 37.25
+     - at most 40
+   * - core.ion_twothirds_ua (uA)
+     - 18.25
+     - 23.12
+     - 28.60
+     - at least 18, at most 40
+   * - core.ion_half_1v0_ua (uA)
+     - 25.89
+     - 30.14
+     - 32.60
+     - at least 12
+   * - core.ion_half_1v2_ua (uA)
+     - 28.00
+     - 33.57
+     - 39.27
+     - at most 40
+   * - core.ion_twothirds_1v2_ua (uA)
+     - 20.16
+     - 24.52
+     - 29.16
+     - at most 40
+   * - pd_current.iin_na, at 1.2 V (nA)
+     -
+     -
+     - 109.1
+     - at most 500
+   * - iq.iin_ua, at 1.0 V (uA)
+     -
+     - 0.758
+     -
+     - at most 1.2
+
+Matching
+--------
+
+The row ilim_mismatch holds the sigma over the mean of ILIM to at most 0.03 (3%) over 20 fixed-seed mismatch samples at the typical corner. Its bench, benches/ilim.sp, is the bias cell with the two comparator tails on VBP and one limiter stack of the core (150 limiter units under VLP, 150 cascode units under VLC) whose drain is held at 0.6 V, and measure/ilim.py prints the limiter current averaged from 10 to 12 us as ilim.ilim_ua. The sign-off takes the sigma of the samples and divides it by their mean, so the bound is written as the fraction 0.03 and the row has no unit. Run it with ``signoff sim signoff/sc_converter.toml ilim --corner typical``. Sample N runs with seed N.
+
+.. list-table:: ILIM over 20 samples at typical, schematic
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Design
+     - Mean (uA)
+     - Lowest (uA)
+     - Highest (uA)
+     - Sigma / mean
+   * - one replica unit (commit 253d3f9)
+     - 15.6
+     - 11.20 (seed 3)
+     - 21.55 (seed 6)
+     - 15.5%
+   * - replica stack of 64 units (this cell)
+     - 15.50
+     - 12.24 (seed 3)
+     - 20.54 (seed 6)
+     - 12.8%
+
+The row is missed. Most of the spread does not come from the replica but from the beta multiplier that sets I0. Each share below was found by keeping the kit's mismatch on one group of devices and switching it off on all others (mm_ok = 0), over 12 seeds at typical on the former cell. The runs used the sign-off's own decks and the kit's mismatch sections, started with ngspice directly, and gave the same ILIM as the sign-off for the same seed.
+
+.. list-table:: Shares of the ILIM spread, one replica unit, 12 samples at typical, schematic
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Devices with mismatch
+     - Sigma / mean
+     - Path
+   * - reference diode M3 (4 um2)
+     - 6.7%
+     - I0 through R1, and the mirror to M12
+   * - replica M15 (0.5 um2)
+     - 6.0%
+     - VLP
+   * - bias mirror M7 and M8 (4 um2 each)
+     - 5.7%
+     - ratio of the two multiplier branches
+   * - IREP sink M12 (8 um2)
+     - 3.9%
+     - mirror from M3
+   * - K device M4 (32 um2)
+     - 1.3%
+     - I0 through R1
+   * - limiter and cascode of the bench
+     - 0.5%
+     -
+   * - VCR branch, R2 and M14
+     - 0.5%
+     -
+   * - replica cascode M38
+     - 0.3%
+     -
+   * - M5, M13 and R1
+     - 0.2% each or less
+     -
+
+All of these work in weak or moderate inversion, where a current moves by 2 to 4% for each millivolt of threshold, so every device of the path from R1 to VLP needs about 15 times its present area to bring the row under 3%. The replica alone can grow at no cost, because VLP already carries 4.1 pF. M3, M4, M7 and M8 cannot, because they set how fast the bias starts (attempts 1 to 3 below). A stack of NMOS units also does not mirror a single unit, because NMOS DIBL at 2 um is strong and differs between the two. A 2 by 4 stack for M12 alone moved ILIM by -5.8%, -3.7% and -1.7% at slow, typical and fast, which the corner window of ION cannot take. The PMOS replica stack moved it by -0.5% at every corner.
+
+Attempts
+~~~~~~~~
+
+The attempts below were run outside the sign-off on netlists of the bias edited by a script, with ngspice and the kit's mismatch sections, 20 seeds at typical, and bias.sp at slow for the start-up. A stack is written as series by parallel: 4 by 4 is four devices in series, each of four unit fingers, with the strength of one unit.
+
+.. list-table:: Attempts at the ILIM row, schematic
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Sizes
+     - Sigma / mean
+     - Start-up at slow (limit 4 us)
+   * - 1: replica 6 by 6, M3 6 by 6, M4 2 by 16, M12 4 by 8, M7 and M8 4 by 4
+     - 3.5%
+     - fails, VLP still 0.58 V against 0.50 V at 20 us
+   * - 2: replica 6 by 6, M3 3 by 3, M12 2 by 4, M7 and M8 3 by 3
+     - 5.3%
+     - 6.81 us
+   * - 3: replica 6 by 6, M3 2 by 2, M12 2 by 4, M7 and M8 2 by 2
+     - 7.5%
+     - 4.18 us
+   * - 4: replica, its cascode and the sink three times wider, IREP 0.3 uA, R2 / 3
+     - 13.9%
+     - 3.23 us, with 0.16 uA more from VIN
+   * - chosen: replica 8 by 8, M12 0.5% wider
+     - 12.8% (sign-off run)
+     - 3.28 us
+
+Attempt 4 keeps every density exact but spends current on the part of the spread that matters least, and at the fast corner its 0.2 uA more would take the efficiency of 53.6% to about 51% by proportion (an estimate, the efficiency bench was not run on it), so it was not kept. The chosen cell takes the replica out of the spread at no cost in current, start-up or corner window. Meeting 3% needs a larger I0, so that a multiplier of about 15 times the area still starts within 4 us, and the comparator tails scaled down to keep their current. That is a change of the bias plan and is left open.
+
+Extreme samples
+~~~~~~~~~~~~~~~
+
+The two samples of the chosen cell with the lowest and the highest ILIM in the sign-off run above (seed 3 and seed 6) were run once each through a whole-circuit bench, outside the sign-off and on the schematic.
+
+.. list-table:: Whole-circuit runs of the extreme samples, schematic
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - ILIM of the sample
+     - Result
+     - Limit
+   * - wake_up at slow, seed 3
+     - 12.24 uA at typical, 9.97 uA at slow
+     - settle_us 35.8
+     - at most 30 us
+   * - load_step at fast and 1.0 V, seed 6
+     - 20.54 uA at typical, 22.72 uA at fast and 1.0 V
+     - vout_min 0.3838 V, vout_max 0.4128 V
+     - 0.37 to 0.43 V
+
+The wake-up misses its limit with the low sample, which is the case that the matching row exists for. The load step holds with the high sample.
+
+``signoff sim`` cannot pick one sample of a whole-circuit bench, because ``--samples`` acts only on rows that have samples, so these runs were made as follows. The deck that ``signoff sim`` writes for the bench and corner (run.sp, with its cells.spice) was copied, its kit sections were changed to their _mismatch variants, the seed was set, and the load instance was moved after the converter, so that the bias cell is the first instance that draws mismatch, as it is in ilim.sp. ngspice draws in netlist order, so the bias then gets the same draws as in the ilim bench. The delvto of M3, M7, M8, M12 and M15 printed by both runs agreed, and the mean VLP of the whole-circuit run (507 mV at slow, 731 mV at fast) agreed within 1 mV with the ilim bench run at the same corner and seed (506 and 732 mV). The ILIM of a sample at slow and at fast is from that ilim bench run. The other blocks of the converter carry draws of the same seed too, so each run is a sample of the whole circuit. The decks were run with ngspice on one thread and measured with the bench's own post script.
 
 Design failures
 ---------------
@@ -193,3 +360,12 @@ VLP 25 mV low after the boost at fast
 
 VLC 12 mV off for 5 us at fast and 0.9 V
    Only VLC was driven during the boost, and VLCR followed slowly through R2 and R4. A second transmission gate now drives VLCR from VLB as well.
+
+ILIM spread of 15.5% under mismatch
+   Over 20 seeds at typical, one replica unit of 0.5 um2 gave ILIM from 11.2 to 21.6 uA. The beta multiplier (M3, M7, M8, M4) and the IREP sink set as much of it as the replica. The replica is now a stack of 64 units, which gives 12.8%. The rest is open (see Matching).
+
+Start-up beyond 4 us with a larger multiplier
+   With M3 as a 6 by 6 stack, M4 as 2 by 16, M12 as 4 by 8 and M7 and M8 as 4 by 4, NB rose about 1 us later at the slow corner. The boost timer, which starts with the VBP pull, ended before the boost sink conducted, and VLP was still about 75 mV high at 20 us. A start-up pull limiter of 10 or 4 um instead of 40 um raised NB within 0.5 us, but it pulled VBP so low that the timer ended the boost by 1 us after the release. Smaller stacks (attempts 2 and 3) started, but the stacked NMOS no longer mirrored the single-unit boost sink, so the boost left VLC 10 to 12 mV off its final value and VLC took 6.81 and 4.18 us to settle through R4. The multiplier keeps its sizes.
+
+Wake-up of 35.8 us at slow with a low ILIM sample
+   The sample of seed 3 has ILIM 19% below nominal at slow, so ION at 2/3 falls in proportion to about 15 uA against the 18 uA that the wake-up budget needs, and Vout settles after 35.8 us. It stays open until the matching row is met.
