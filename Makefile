@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller main test unit smoke clean
+.PHONY: all netlists controller main test unit smoke crossings clean
 
 all: netlists controller
 
@@ -63,6 +63,18 @@ test: all unit smoke
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI.
+# Every result is kept in build/crossings.log, misses too, and the target fails on a miss.
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := slow_high,fast_low,fast_weak_passives,slow_strong_passives
+CROSSING_BENCHES := bias comparator core
+CROSSING_JOBS ?= 2
+
+crossings: all
+	@{ signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		-j $(CROSSING_JOBS) --out build/crossings; echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log
+	@exit $$(cat build/crossings.status)
 
 clean:
 	rm -rf build
