@@ -121,6 +121,38 @@ The mismatch run (``--samples 40`` at typical, 1.0 V) gave an offset sigma of 2.
 
 At the slow corner with the inputs at 500 mV the pair needs 0.38 V of VSG, which leaves the tail about 25 mV of VSD. The tail current then falls by about a third, and that case sets the worst delay.
 
+Planted fault
+-------------
+
+The [[fault]] entry comparator_tail_starved applies tests/faults/comparator_tail_starved.patch to a copy of the project. The patch gives the tail its eight fingers but the 4 um width of one bias unit, a slip that starves the pair. It was checked on a patched copy with ``signoff sim signoff/sc_converter.toml comparator --corner typical,slow,fast --samples 0`` (schematic), against the same command on the clean cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow, 0.9 V
+     - Typical, 1.0 V
+     - Fast, 1.2 V
+   * - delay_ns, worst of 350, 400, 500 mV, clean (limit 96 ns)
+     - 85.3
+     - 53.8
+     - 42.2
+   * - delay_ns, worst of 350, 400, 500 mV, patched
+     - 352.0
+     - 185.9
+     - 102.7
+   * - hysteresis_mv, patched
+     - 12.0
+     - 12.7
+     - 5.9
+   * - iin_ua, clean and patched
+     - 0.382, 0.051
+     - 0.506, 0.085
+     - 0.670, 0.149
+
+The delay row fails at every corner and every run finishes. On the patched copy the 40-sample mismatch run at typical also gave an offset sigma of 3.19 mV, over its 3 mV limit. ``signoff run signoff/sc_converter.toml --only faults`` was started once and stopped, because it reruns the clean rows with the whole-circuit benches first.
+
 Design failures
 ---------------
 
