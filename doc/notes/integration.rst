@@ -32,3 +32,115 @@ Efficiency read from part of a burst pattern
 
 The 1/3 case ended before the stage reached 1/3
    The bench third reached 1/3 before 67.5 µs in the first sign-off run, but at 68.7 µs in the second, so the post found EN1C low at 67.5 µs and the row had no value. The step down depends on when the idle windows close, which moves with the run. The 9 µA step now comes at 80 µs and the window is judged from 78 to 96 µs, with EN1C required high at 79.5 µs. In the sign-off run of commit 5ac92b0 the stage reached 1/3 at 66.5 µs, and Vout stayed within 330.7 to 358.5 mV.
+
+Steps cut sevenfold by the controller's XSPICE devices
+   A whole-circuit run took 10 to 17 CPU minutes. The first 15 µs of the typical load step took 100,112 Newton iterations over 22,022 accepted and 7,415 rejected time points, and about nine tenths of the time went into device evaluation. Half of the points fell within 2 ns after an edge of the bench clock, about 31 an edge while the stage was idle (18 with the fix below). A deck with only the controller include and the bench clock shows the same pattern: 13,579 iterations in 4 µs, and 3,005 with the clock's input cell (the sg13g2_inv_1 that loads CLK) left out, so most of the cost of an idle converter is that one cell switching at every edge. The root cause is in ngspice: any deck with an XSPICE device gets its truncation-error tolerance trtol cut from 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"), for the whole circuit. The controller's two bridges and its d_cosim model keep no analog state, so the cut buys nothing here. signoff/sc_converter.toml now sets the control variable xtrtol to 7, the value that every deck without XSPICE devices already uses, and keeps reltol at 1e-4 for the Newton iterations. This halved the CPU time of the typical load step (see Simulation cost below), and it changes no stimulus, load or judged window.
+
+Simulation cost
+---------------
+
+Every run below is a copy of a signoff run folder run by hand on the schematic at typical, or a ``signoff sim`` run, on a machine shared with other runs (load average 6 to 8 on 8 cores). CPU times are therefore about twice those of an idle machine, so compare them within this section only. Iterations count exactly.
+
+The first 15 µs of load_step at typical:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Settings
+     - Iterations
+     - Accepted points
+     - Rejected points
+     - CPU (s)
+   * - reltol 1e-4, trtol 1 (sign-off until now)
+     - 100,112
+     - 22,022
+     - 7,415
+     - 386
+   * - reltol 1e-4, xtrtol 7 (sign-off now)
+     - 61,640
+     - 12,970
+     - 3,629
+     - 225
+   * - as above, with a breakpoint-free bench clock of the same 10 to 90% edge time (tanh of a sine)
+     - 63,577
+     - 10,159
+     - 4,158
+     - 301
+
+The whole load step at typical, judged from 24 to 84 µs, against a tight reference run (reltol 1e-5, steps of at most 2 ns, trtol 1):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Settings
+     - vout_max (mV), difference
+     - vout_min (mV), difference
+     - CPU (s)
+   * - reference, reltol 1e-5, 2 ns, trtol 1
+     - 416.43
+     - 378.65
+     - 2,549
+   * - reltol 1e-4, 10 ns, trtol 1 (sign-off until now)
+     - 415.71, -0.73
+     - 380.53, +1.88
+     - 1,515
+   * - reltol 1e-4, 10 ns, xtrtol 7 (sign-off now)
+     - 414.01, -2.42
+     - 380.74, +2.10
+     - 777
+
+The highest and lowest Vout of a window are single ripple peaks, and which burst makes them moves with any change of the time steps. Taken per 15 µs load segment, the mean Vout of all three runs agrees within 0.3 mV, and the extremes of both sign-off settings scatter about the reference by up to 1.9 mV (trtol 1) and 2.4 mV (xtrtol 7), in both directions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Segment, highest / lowest / mean (mV)
+     - 0 µA, 24 to 39 µs
+     - 6 µA, 39 to 54 µs
+     - 9 µA, 54 to 69 µs
+     - 6 µA, 69 to 84 µs
+   * - reference
+     - 409.0 / 408.9 / 409.0
+     - 410.2 / 378.6 / 394.7
+     - 413.7 / 381.1 / 395.8
+     - 416.4 / 382.1 / 397.3
+   * - trtol 1
+     - 408.9 / 408.8 / 408.9
+     - 411.7 / 380.5 / 394.6
+     - 415.6 / 381.2 / 396.0
+     - 415.7 / 382.1 / 397.2
+   * - xtrtol 7
+     - 408.9 / 408.8 / 408.8
+     - 411.1 / 380.7 / 394.6
+     - 413.5 / 381.1 / 396.1
+     - 414.0 / 382.1 / 397.1
+
+Other changes were tried on the controller deck (4 µs, xtrtol 7, 9,078 iterations) and not kept. The breakpoint-free clock took 9,794 iterations, because the larger steps needed more Newton iterations each. A 10 fF wire load on the output of the CLK input cell took 17,662 iterations with trtol 1, against 13,579 without it. The trapezoidal method took 8,015 iterations, too small a gain to give up gear's damping. reltol 3e-4 and 1e-3 took 5,135 and 3,675 iterations, but reltol also sets the Newton tolerance, and the stop described under "A looser tolerance stopped runs" was met at 1e-3, so it stays at 1e-4.
+
+Whole-circuit benches with the sign-off settings, before (trtol 1) and after (xtrtol 7). A before figure without a CPU time is the one of the sign-off run of commit 5ac92b0 in the README, on the same cells and decks, and a bench missing here was not run in this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Bench, corner
+     - Before: CPU (s), figures
+     - After: CPU (s), figures
+   * - load_step, typical
+     - 1,515, vout 380.53 to 415.71 mV
+     - 777, vout 380.74 to 414.01 mV
+   * - third, typical at 1.2 V
+     - BEFORE_THIRD
+     - 1,328, vout 330.68 to 358.55 mV
+   * - efficiency, typical
+     - 58.34%, ripple 34.61 mV
+     - 967, 58.50%, ripple 34.21 mV
+   * - line_step, slow
+     - not run
+     - 707, vout 383.94 to 408.08 mV
+   * - wake_up, slow
+     - settle 22.733 us
+     - 1,119, settle 22.733 us
