@@ -133,7 +133,7 @@ Whole-circuit benches with the sign-off settings, before (trtol 1) and after (xt
      - 1,515, vout 380.53 to 415.71 mV
      - 777, vout 380.74 to 414.01 mV
    * - third, typical at 1.2 V
-     - BEFORE_THIRD
+     - 2,023, vout 330.68 to 358.50 mV
      - 1,328, vout 330.68 to 358.55 mV
    * - efficiency, typical
      - 58.34%, ripple 34.61 mV
@@ -144,3 +144,6 @@ Whole-circuit benches with the sign-off settings, before (trtol 1) and after (xt
    * - wake_up, slow
      - settle 22.733 us
      - 1,119, settle 22.733 us
+   * - iq, typical
+     - 0.75722 uA
+     - 490, 0.75714 uA
