@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and ran no simulation. Each fault below was shown with its failing case and fixed in the plan, and no limit was eased. A second reading of the plan gave the cases R1 to R5, which were taken into the first transistor cut.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and ran no simulation. Each fault below was shown with its failing case and fixed in the plan, and no limit was eased. A second reading of the plan gave the cases R1 to R5, which were taken into the first transistor cut. A review of the first transistor circuit gave R6 to R8, each with its run.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - High
      - The step-up rule is kept. The backward flow is not stopped yet, because a series diode costs the headroom of the 2/3 limiters and a running tap check costs the efficiency at fast. Without it the low end would hold about 324 mV, and the high end still falls to about 453 mV on the load alone.
      - drop_high and drop_low at typical (``make ranges``), both missed and listed in signoff/pending
+   * - R7
+     - ILIM is a 150:1 mirror of one 0.5 µm² replica PMOS. Over 20 fixed-seed mismatch samples at typical it spreads from 11.1 to 21.1 µA (sigma over mean 15.5%), while the corner window of ION has under 2% left, so at 2 sigma low the wake-up at slow takes about 40 µs.
+     - High
+     - The replica is a stack of 64 limiter units (8 by 8), and the row ilim_mismatch holds sigma over mean to 3%. The row is still missed at 12.8% after three recorded attempts, because the beta multiplier that sets I0 gives most of the spread and a larger multiplier starts too slowly. Meeting it needs a larger I0 with the comparator tails scaled down.
+     - ilim_mismatch (20 samples at typical, missed and listed in signoff/pending), and wake_up at slow and load_step at fast with the samples of lowest and highest ILIM (seeds 3 and 6, outside CI): 35.8 µs against 30 (missed, listed) and 383.8 to 412.8 mV (met)
    * - R8
      - The output capacitor is four cap_cmim of 258 by 258 µm, above the 5,625 µm² that the kit's rule MIM.g allows a MIM device.
      - Medium

@@ -73,7 +73,7 @@ Every figure below is from the schematic: the leaf cells as netlisted from xsche
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45, xschem, Verilator (for `ngspice vlnggen`), GNU make, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT. Sign-off is done by `signoff`, the project's sign-off tool, which runs every bench at the corners of the locked limits and judges each figure. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and that is the verdict of the run above: the converter is not signed off yet.
+The project needs these tools on the machine: ngspice 45, xschem, Verilator (for `ngspice vlnggen`), Magic, Netgen and KLayout (for the drawn core), GNU make, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT. Sign-off is done by `signoff`, the project's sign-off tool, which runs every bench at the corners of the locked limits and judges each figure. It also holds the drawn core to the kit's DRC deck, matches it against its schematic and extracts it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and the converter is not signed off yet.
 
 ## Commands
 
@@ -85,13 +85,31 @@ Run the tests, which is what CI does (build everything, run the measurement test
 
     make test
 
-`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 38 minutes of wall time and about 210 CPU minutes, so a machine with fewer cores takes longer than the 30 minutes that CI aims at. Its longest single run, the 1/3 case, took about 17 minutes.
+`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). CPU_AND_WALL
+
+Draw and extract the power core, and plot its layout to doc/power_core_layout.png:
+
+    make layout extracted plot
+
+Two longer runs stay outside CI, and their results are recorded in the notes, misses too. `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst).
+
+## Limits of use
+
+A fast fall of VIN can take VOUT below the band at the ends of the Vref range, because the stage waits four full cycles before it steps up. These figures come from `make ranges` at the typical corner on the schematic, with VIN falling from 1.2 to 0.9 V in 1 µs:
+
+| Vref | Load | Ratio before the drop | Lowest VOUT | Fall below Vref | Step up, after the drop starts |
+|---|---|---|---|---|---|
+| 500 mV | 6 µA | 1/2 | 436.2 mV | 63.8 mV | 3.3 µs |
+| 350 mV | 3 µA | 1/3 | 302.9 mV | 47.1 mV | 2.2 µs |
+
+At Vref 500 mV VOUT stays below 470 mV for 2.5 µs. At Vref 400 mV the same drop stays within the band at every corner (the line-step row). Neither end case was run at the slow or fast corner.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells: bias, comparator, ladder, nonoverlap, power_core |
+| layout | the Magic script that draws power_core, the finger folding of its extraction, and the plot |
 | spice | the hand-written top level, sc_converter |
 | rtl | the controller and its cosimulation wrapper |
 | benches | ngspice testbenches, and their includes for the controller, the load and the sources |
