@@ -72,7 +72,7 @@ C {lab_pin.sym} 2020 230 0 0 {name=l43 lab=VC2}
 C {lab_pin.sym} 1980 260 0 0 {name=l44 lab=VC2}
 C {lab_pin.sym} 2020 290 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 2020 260 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M12 l=2u w=4.02u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M12 l=2u w=4.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2 units, IREP = 0.1 uA, 0.5% wider to offset the stacked replica} 60 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 490 0 0 {name=l47 lab=NC}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=NB}

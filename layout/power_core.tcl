@@ -61,12 +61,14 @@ proc place {def x y {orient ""}} {
 # Geometry
 set pitch_gap 1.0
 set nt 0.0
-set gate_tracks {yL closeL openL P1 P2 PD DISCH
+# Nets that switch every cycle keep empty slots between them, because their
+# coupling is charged from VIN at every edge and costs efficiency
+set gate_tracks {yL - closeL - openL - P1 - - P2 - PD DISCH
     EN1A EN1B EN1C EN1D EN1E EN1F EN1G EN1H EN1I
-    EN2A EN2B EN2C EN2D EN2E EN2F EN2G EN2H EN2I P1B P2B}
+    EN2A EN2B EN2C EN2D EN2E EN2F EN2G EN2H EN2I - P1B - - P2B}
 # Plate and output tracks keep two empty slots between them against coupling
-set ntrack_list {VSS yL closeL openL VOUT - - B1 - - B2 - - T1 - - T2}
-set ptrack_list {VIN puL yL closeL openL VOUT - - B1 - - B2 - - T1 - - T2 ka kb}
+set ntrack_list {VSS yL - closeL - openL - VOUT - - B1 - - B2 - - T1 - - T2}
+set ptrack_list {VIN puL - yL - closeL - openL - VOUT - - B1 - - B2 - - T1 - - T2 ka kb}
 set pb [expr {$nt + 2.6 + ([llength $gate_tracks] - 1) * 0.6}]
 set row_height 5.0
 set ptap_y [expr {$nt - $row_height - 1.05}]
@@ -234,10 +236,10 @@ foreach {name sw} $switches {
     # Risers of the driver's own nets in the gap between NMOS and PMOS
     set rx [expr {$nx + 0.8}]
     riser $rx y$name {n g p}
-    riser [expr {$rx + 0.6}] close$name {n g p}
-    if {$has_open} { riser [expr {$rx + 1.2}] open$name {n g p} }
+    riser [expr {$rx + 1.2}] close$name {n g p}
+    if {$has_open} { riser [expr {$rx + 2.4}] open$name {n g p} }
 
-    set px [expr {$rx + 2.2}]
+    set px [expr {$rx + 3.4}]
     set px [logic_dev p $px 1.0 0.13 4 [list P1 P2 EN2$name EN1$name] [list VIN pu$name y$name pu$name VIN]]
     set px [logic_dev p [expr {$px + $pitch_gap}] 1.2 0.13 1 [list y$name] [list VIN close$name]]
     if {$has_open} {
