@@ -86,8 +86,77 @@ These figures come from the schematic with the power core as load, run in scratc
 
 In power-down (RUN and CMP low) the generator leaks 29 nA at the fast corner. Together with the drivers, the generator draws 1.0 uA from VIN at typical when the stage switches every cycle. At 6 uA load the stage runs about a fifth of the time, which gives about 0.2 uA.
 
+Layout
+------
+
+layout/nonoverlap.tcl draws the cell in Magic from the kit's sg13_lv_nmos and sg13_lv_pmos generators, and ``make layout`` runs it to write build/layout/nonoverlap.gds. Every wire is placed by the script. The schematic never carried estimated wire loads (no cap_cpara), so none were removed, and the 30 fF in the buffer sizing is the power core's load outside this cell.
+
+Floorplan
+~~~~~~~~~
+
+The cell is one NMOS row under one PMOS row, cut into eleven stages. In each stage the NMOS and the PMOS have the same fingers and the same gate on each finger, so every gate column is one net from row to row. The series NMOS of a NAND3, the series PMOS of a NOR2 and the two inverters of a buffer or a delay pair share one diffusion. From the left the stages are the PHI inverter, the phase 1 half (NAND3, NOR2, buffer pair, two delay pairs) and the phase 2 half in the same order.
+
+Source and drain terminals drop on Metal2 to Metal3 tracks below the NMOS row and above the PMOS row. Gates drop on Metal2 to 15 Metal3 tracks between the rows, and a Metal4 riser over each stage joins its output's tracks. The local nets of the two halves (req, n and the delay taps) share gate tracks, and the script stops if two nets on one track would touch. VSS ties the substrate under the NMOS row and VIN ties the well above the PMOS row, each on a Metal1 rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Port
+     - Layer
+     - Place
+   * - VIN, VSS
+     - Metal1
+     - well and substrate tie rails, labelled at the left edge
+   * - PHI, RUN, CMP
+     - Metal3
+     - gate tracks at the left edge
+   * - P1, P1B, P2, P2B
+     - Metal3
+     - gate tracks at the right edge
+
+The cell is 34.3 by 18.3 um, and signoff reports an area of 627.5 um2.
+
+Matching
+~~~~~~~~
+
+The cell has no mirror, pair or replica, and the schematic has no dummies, so none are drawn. The two halves are the same stages in the same orientation, so the two phases see the same devices and the same local wiring. P1 and P1B cross the phase 2 half to reach the right edge, which gives P1 12.8 fF of wiring against 9.7 fF on P2. This is small beside the core's load on each phase.
+
+Extraction
+~~~~~~~~~~
+
+The extraction is capacitance only and holds 119.7 fF of wiring. The largest couplings are between tracks that run the whole width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Nets
+     - Coupling
+     - Reason
+   * - RUN, CMP
+     - 7.9 fF
+     - adjacent input tracks over both halves
+   * - P1, P1B
+     - 4.1 fF
+     - buffer pair and the output tracks
+   * - P2, P2B
+     - 3.4 fF
+     - buffer pair and the output tracks
+
+Checks
+~~~~~~
+
+Run ``make layout``, then ``signoff run signoff/power_core.toml --only drc,lvs,pex -j 1``. DRC (the kit's KLayout deck), LVS and pex pass on nonoverlap and power_core, and bias is noted as not laid out.
+
 Design failures
 ---------------
 
 Dead time under 1 ns
    The first delay chains had two stages with 0.5 um channels, which gave 0.7 ns at typical and 1.1 ns at slow. Four stages with 1 um channels now give 2.6 ns at typical and 3.7 ns at slow.
+
+Metal3 area on short tracks
+   The first layout had 14 M3.d errors. A track that joins one riser to one drop under the same stage is 0.45 um long, 0.135 um2 against the 0.144 um2 minimum. Tracks shorter than 0.6 um are now drawn 0.6 um long about their middle.
+
+P1 next to P1B
+   With the output tracks in the order P1B, P1, P2B, P2 the extraction gave 7.1 fF between P1 and P1B, which switch at the same time in opposite directions. P2B now lies between them, which leaves 4.1 fF, most of it inside the buffer pair.
