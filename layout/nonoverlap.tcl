@@ -56,22 +56,23 @@ proc place {def x y} {
 
 # Geometry: NMOS hang from nt, PMOS stand on pb, gate tracks between them
 set nt 0.0
-set gate_tracks {PHI RUN CMP phib d1 d2 req n c1 c2 c3 P1B P2B P1 P2}
+set gate_tracks {PHI RUN CMP phib d1 d2 local_a local_b P1B P2B P1 P2}
 set pb [expr {$nt + 2.6 + ([llength $gate_tracks] - 1) * 0.6}]
 set nrow 0.6
 set prow 1.2
 set ptap_y [expr {$nt - $nrow - 1.05}]
 set ntap_y [expr {$pb + $prow + 1.05}]
 
-# Local nets of the two phase halves share one gate track slot
+# Local nets share two gate tracks, taking turns along the stages
 proc slot_of {net} {
-    foreach {pattern slot} {{^req[12]b$} req {^n[12]$} n {^d[12]_1$} c1 {^d[12]_2$} c2 {^d[12]_3$} c3} {
+    foreach {pattern slot} {{^req[12]b$} local_a {^n[12]$} local_b {^d[12]_1$} local_a {^d[12]_2$} local_b {^d[12]_3$} local_a} {
         if {[regexp $pattern $net]} { return $slot }
     }
     return $net
 }
 
-# Source and drain tracks: each stage has at most two outputs, in slots 0 and 1
+# Track heights. A stage has at most two outputs, which take source and drain
+# slots 0 and 1.
 set sd_slot [dict create]
 proc gate_track_y {net} {
     global gate_tracks nt
@@ -196,10 +197,9 @@ proc riser {x net} {
 # Stages, as NMOS width, PMOS width, length, gates, NMOS stripes, PMOS stripes.
 # Every stage stacks its NMOS under its PMOS with the same gates, so each gate
 # column is one net from row to row.
-proc half {phase phase_in far} {
-    set k $phase
+proc half {k phase far} {
     return [list \
-        nand$k [list 0.6 0.5 0.13 [list $phase_in RUN CMP] [list req${k}b - - VSS] [list VIN req${k}b VIN req${k}b]] \
+        nand$k [list 0.6 0.5 0.13 [list $phase RUN CMP] [list req${k}b - - VSS] [list VIN req${k}b VIN req${k}b]] \
         nor$k [list 0.3 1.0 0.13 [list req${k}b $far] [list n$k VSS n$k] [list VIN - n$k]] \
         buffer$k [list 0.6 1.2 0.13 [list n$k P${k}B] [list P${k}B VSS P$k] [list P${k}B VIN P$k]] \
         delay${k}a [list 0.3 0.3 1.0 [list P$k d${k}_1] [list d${k}_1 VSS d${k}_2] [list d${k}_1 VIN d${k}_2]] \
@@ -219,7 +219,7 @@ dict for {name stage} $stages {
     }
 }
 
-# Stages left to right, with the risers of their outputs over them
+# Stages left to right
 set x0 1.0
 set x $x0
 foreach {name stage} $stages {
@@ -227,12 +227,13 @@ foreach {name stage} $stages {
     set start $x
     logic_dev n $x $wn $l $gates $nstripes
     set x [logic_dev p $x $wp $l $gates $pstripes]
-    set rx [expr {$start + 0.3}]
+
+    # Each riser stands over the first NMOS stripe of its net, which keeps the
+    # risers of one stage a finger apart and their coupling low
+    set pitch [expr {$l + 0.38}]
     foreach net [dict keys $sd_slot] {
-        if {$net in $nstripes} {
-            riser $rx $net
-            set rx [expr {$rx + 0.6}]
-        }
+        set j [lsearch -exact $nstripes $net]
+        if {$j >= 0} { riser [expr {$start + 0.15 + $j * $pitch}] $net }
     }
     puts "$name at $start to $x"
     set x [expr {$x + 1.0}]

@@ -96,7 +96,7 @@ Floorplan
 
 The cell is one NMOS row under one PMOS row, cut into eleven stages. In each stage the NMOS and the PMOS have the same fingers and the same gate on each finger, so every gate column is one net from row to row. The series NMOS of a NAND3, the series PMOS of a NOR2 and the two inverters of a buffer or a delay pair share one diffusion. From the left the stages are the PHI inverter, the phase 1 half (NAND3, NOR2, buffer pair, two delay pairs) and the phase 2 half in the same order.
 
-Source and drain terminals drop on Metal2 to Metal3 tracks below the NMOS row and above the PMOS row. Gates drop on Metal2 to 15 Metal3 tracks between the rows, and a Metal4 riser over each stage joins its output's tracks. The local nets of the two halves (req, n and the delay taps) share gate tracks, and the script stops if two nets on one track would touch. VSS ties the substrate under the NMOS row and VIN ties the well above the PMOS row, each on a Metal1 rail.
+Source and drain terminals drop on Metal2 to Metal3 tracks below the NMOS row and above the PMOS row. Gates drop on Metal2 to 12 Metal3 tracks between the rows. A Metal4 riser joins the tracks of each output, and it stands over the output's first NMOS stripe, so the risers of one stage are a finger apart. The local nets (req, n and the delay taps) take turns on two gate tracks along the stages, and the script stops if two nets on one track would touch. VSS ties the substrate under the NMOS row and VIN ties the well above the PMOS row, each on a Metal1 rail.
 
 .. list-table::
    :header-rows: 1
@@ -115,17 +115,17 @@ Source and drain terminals drop on Metal2 to Metal3 tracks below the NMOS row an
      - Metal3
      - gate tracks at the right edge
 
-The cell is 34.3 by 18.3 um, and signoff reports an area of 627.5 um2.
+The cell is 34.3 by 16.5 um, and signoff reports an area of 565.8 um2.
 
 Matching
 ~~~~~~~~
 
-The cell has no mirror, pair or replica, and the schematic has no dummies, so none are drawn. The two halves are the same stages in the same orientation, so the two phases see the same devices and the same local wiring. P1 and P1B cross the phase 2 half to reach the right edge, which gives P1 12.8 fF of wiring against 9.7 fF on P2. This is small beside the core's load on each phase.
+The cell has no mirror, pair or replica, and the schematic has no dummies, so none are drawn. The two halves are the same stages in the same orientation, so the two phases see the same devices and the same local wiring. P1 and P1B cross the phase 2 half to reach the right edge, which gives P1 10.9 fF of wiring against 7.7 fF on P2. This is small beside the core's load on each phase.
 
 Extraction
 ~~~~~~~~~~
 
-The extraction is capacitance only and holds 119.7 fF of wiring. The largest couplings are between tracks that run the whole width.
+The extraction is capacitance only and holds 101.8 fF of wiring. The largest couplings are between tracks that run the whole width and between neighbouring gate columns, which cross the whole gate channel.
 
 .. list-table::
    :header-rows: 1
@@ -133,21 +133,45 @@ The extraction is capacitance only and holds 119.7 fF of wiring. The largest cou
 
    * - Nets
      - Coupling
-     - Reason
+     - Where
    * - RUN, CMP
-     - 7.9 fF
+     - 7.1 fF
      - adjacent input tracks over both halves
+   * - d1, req2b
+     - 3.1 fF
+     - gate columns of the phase 2 NOR2
+   * - n1, P1B and n2, P2B
+     - 3.0 fF
+     - gate columns of the buffer pairs
    * - P1, P1B
-     - 4.1 fF
+     - 2.2 fF
      - buffer pair and the output tracks
-   * - P2, P2B
-     - 3.4 fF
-     - buffer pair and the output tracks
+
+The wiring lengthens the dead time, because the delay chains drive only two gates of 0.3 by 1 um at each node and every node now also carries a riser of about 15 um and a gate column of about 8 um. The wiring at the chain nodes accounts for 2.3 ns of the 2.7 ns that the typical dead time grows by. A scratch deck with 30 fF on each output, run with ``signoff sim`` on the schematic and on the extraction, gives these dead times (P2 falling to P1 rising, at half the supply). On the extraction P1 falling to P2 rising is 0.1 to 0.3 ns shorter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist
+     - Slow, 0.9 V
+     - Typical, 1.0 V
+     - Fast, 1.2 V
+   * - schematic
+     - 4.2 ns
+     - 2.9 ns
+     - 2.1 ns
+   * - extracted
+     - 8.2 ns
+     - 5.4 ns
+     - 3.7 ns
+
+The longer dead time still keeps both phases apart and costs about 4% of a 192 ns phase at slow. If the schematic figure is wanted back, the delay chains must be retuned against the extraction, for example with shorter channels. The figures in Results are from the schematic and were not run again on the extraction.
 
 Checks
 ~~~~~~
 
-Run ``make layout``, then ``signoff run signoff/power_core.toml --only drc,lvs,pex -j 1``. DRC (the kit's KLayout deck), LVS and pex pass on nonoverlap and power_core, and bias is noted as not laid out.
+Run ``make layout extracted``, then ``signoff run signoff/power_core.toml --only drc,lvs,pex -j 1``. DRC (the kit's KLayout deck), LVS and pex pass on nonoverlap and power_core, and bias is noted as not laid out.
 
 Design failures
 ---------------
@@ -159,4 +183,7 @@ Metal3 area on short tracks
    The first layout had 14 M3.d errors. A track that joins one riser to one drop under the same stage is 0.45 um long, 0.135 um2 against the 0.144 um2 minimum. Tracks shorter than 0.6 um are now drawn 0.6 um long about their middle.
 
 P1 next to P1B
-   With the output tracks in the order P1B, P1, P2B, P2 the extraction gave 7.1 fF between P1 and P1B, which switch at the same time in opposite directions. P2B now lies between them, which leaves 4.1 fF, most of it inside the buffer pair.
+   With the output tracks in the order P1B, P1, P2B, P2 the extraction gave 7.1 fF between P1 and P1B, which switch at the same time in opposite directions. P2B now lies between them, which left 4.1 fF, and 2.2 fF once the risers were moved apart (below).
+
+Dead time doubled by the delay chain wiring
+   The first extraction gave 6.5 ns of dead time at typical against 2.9 ns on the schematic. The two risers of each delay pair stood 0.6 um apart over 18 um, and consecutive chain nodes, which switch in opposite directions, had 3.5 fF between them. The risers now stand over their own drain stripes, 2.8 um apart, which brings that coupling to 0.6 fF and the dead time to 5.4 ns. Sharing the local gate tracks took the gate channel from 15 tracks to 12, which changed the dead time by less than 0.1 ns. The remaining growth comes from the chain nodes' capacitance to the supplies and from each inverter's input-to-output coupling inside its delay pair (1.6 fF between P1 and d1_1), which moving the risers into the gaps between stages did not reduce. It is open (see Extraction).
