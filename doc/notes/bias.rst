@@ -3,7 +3,7 @@ Bias
 
 The bias cell (cells/bias.sch) is a weak-inversion beta multiplier on an rppd resistor. The reference diode M3 and the device M4, eight such units with its bulk at VSS, carry the same current, so the resistor drop is UT ln 8 and I0 = UT ln 8 / R. With R = 1.16 Mohm this gives 50 nA at typical, which is PTAT over rppd: 0.82 of typical at slow and 1.25 at fast. A PMOS bias unit (4 um wide, 1 um long, 50 nA) closes the loop, and its gate is VBP. Each comparator tail is eight of these units.
 
-The power-stage limiters take two levels from the cell. VLP is the gate of a cascoded replica: a stack of limiter units (1 um wide, 0.5 um long) in series with one cascode unit (0.3 um wide, 0.25 um long), whose drain is VLP itself. The stack is eight devices in series, each of eight unit fingers, so it has the strength of one unit on 64 times its gate area. The replica carries IREP = 2 I0 = 0.1 uA, so a limiter of 150 units carries 15 uA at typical. The stack is about 0.5% stronger than a single unit at every corner, which lowers ILIM by 0.5%, so the IREP sink M12 is 0.5% wider than two units to restore it. IREP flows on from VLP through R2 (rppd, 1.9 Mohm) to the internal node VLCR and into a cascoded NMOS sink. The cascode gates of the replica sit at VLCR, so the limiter unit works at a VSD of IREP R2 less the cascode's excess VSG. IREP R2 is PTAT and free of the rppd corner, and it holds the limiter VSD between 4 and 5 UT at every corner: 0.10 V at slow and 0.14 V at fast. The limiters in the power stage see the same VSD, because their cascodes are 150 copies of the replica cascode at the same current density. VLC, the output for those cascodes, is VLCR through R4 (rhigh, about 7 Mohm) with 1 pF to VIN, so that the charge the cascode gates take at each switching edge, and the step of a VIN change, reach R2 only weakly. VLP has 4.1 pF to VIN.
+The power-stage limiters take two levels from the cell. VLP is the gate of a cascoded replica: a stack of limiter units (1 um wide, 0.5 um long) in series with one cascode unit (0.3 um wide, 0.25 um long), whose drain is VLP itself. The stack is eight devices in series, each of eight unit fingers, so it has the strength of one unit on 64 times its gate area. The replica carries IREP = 2 I0 = 0.1 uA, so a limiter of 150 units carries 15 uA at typical. The stack is about 0.5% stronger than a single unit at every corner, which lowers ILIM by 0.5%, so the IREP sink M12 is 1% wider than two units, which restores it and adds the 0.5% that the drawn core's plate loads take from ION at 2/3 and slow (see the power stage notes). The tables below were run before that last 0.5%, so their limiter currents read 0.5% low. IREP flows on from VLP through R2 (rppd, 1.9 Mohm) to the internal node VLCR and into a cascoded NMOS sink. The cascode gates of the replica sit at VLCR, so the limiter unit works at a VSD of IREP R2 less the cascode's excess VSG. IREP R2 is PTAT and free of the rppd corner, and it holds the limiter VSD between 4 and 5 UT at every corner: 0.10 V at slow and 0.14 V at fast. The limiters in the power stage see the same VSD, because their cascodes are 150 copies of the replica cascode at the same current density. VLC, the output for those cascodes, is VLCR through R4 (rhigh, about 7 Mohm) with 1 pF to VIN, so that the charge the cascode gates take at each switching edge, and the step of a VIN change, reach R2 only weakly. VLP has 4.1 pF to VIN.
 
 The IREP sink cascode M13 has its own gate VCR, made by an I0 / 4 unit into two diodes at the densities of M13 and M3. NC then sits 6 to 10 mV under NB at every corner, so IREP stays between 1.97 and 1.98 I0 at slow, typical and fast, and M13 keeps 0.1 V of VDS at slow, where VLCR is only 0.33 V.
 

@@ -190,7 +190,7 @@ Floorplan
 
 The two flying capacitors are equal arrays of 10 by 8 cap_cmim units of 28.8 by 28.8 um (829 um2 each, under the 5,625 um2 that MIM.g allows), CF1 above and CF2 below a centre row of 306 um. In each array the Metal5 bottom plates are joined by a Metal5 bus along the edge that faces the centre row (B1, B2), and the TopMetal1 top plates by a TopMetal1 bus next to it, which every column reaches with its own tab (T1, T2).
 
-The centre row holds, from the bottom: the NMOS channel, the NMOS row, the gate channel, the PMOS row, the PMOS channel and the limiter stacks. Along the rows there are nine slots, one for each driver and its switch, and a tenth for the two discharge NMOS. Each terminal drops on Metal2 to a Metal3 track of its net in the channel next to its row, and Metal4 risers join a net's tracks in different channels. The tracks of T1, B1, T2, B2 and VOUT keep two empty tracks (1.5 um) between them. T1, B1, T2, B2 and VOUT leave the channels on 1 um Metal4 risers at the right end, beyond the stacks, and climb to the buses of their array. Every port is labelled at the left edge, on Metal3 except VLP (Metal2) and VLC (Metal1). The substrate is tied only to VSS, under the NMOS row, and the one n-well is tied to VIN under the PMOS channel and above the limiters.
+The centre row holds, from the bottom: the NMOS channel, the NMOS row, the gate channel, the PMOS row, the PMOS channel and the limiter stacks. Along the rows there are nine slots, one for each driver and its switch, and a tenth for the two discharge NMOS. Each terminal drops on Metal2 to a Metal3 track of its net in the channel next to its row, and Metal4 risers join a net's tracks in different channels. The tracks of T1, B1, T2, B2 and VOUT keep two empty tracks (1.5 um) between them. The nets that switch every cycle (each driver's y, close and open, and P1, P2, P1B and P2B) keep at least one empty track between them, and the three risers of a driver stand 1.2 um apart. T1, B1, T2, B2 and VOUT leave the channels on 1 um Metal4 risers at the right end, beyond the stacks, and climb to the buses of their array. Every port is labelled at the left edge, on Metal3 except VLP (Metal2) and VLC (Metal1). The substrate is tied only to VSS, under the NMOS row, and the one n-well is tied to VIN under the PMOS channel and above the limiters.
 
 .. list-table::
    :header-rows: 1
@@ -200,10 +200,10 @@ The centre row holds, from the bottom: the NMOS channel, the NMOS row, the gate 
      - Value
      - Source
    * - area_um2 of the drawn cell
-     - 176,380 um2
-     - signoff run of power_core.toml
+     - 179,320 um2
+     - signoff run of power_core.toml (drc, lvs and pex)
    * - width by height
-     - 306 by 577 um
+     - 306 by 586 um
      - Magic's cell box
 
 Matching and shielding
@@ -246,9 +246,40 @@ Magic extracts every finger as a device of its own, 732 in all. The core bench w
 Results on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias cell and the nonoverlap generator are not drawn, so the core bench runs them from the schematic beside the extracted core.
+In these runs the bias cell and the nonoverlap generator are simulated from their schematics beside the extracted core.
 
-{RESULTS}
+These figures come from ``signoff sim signoff/sc_converter.toml core`` at each corner, with the drivers' tracks spaced and M12 of the bias 0.5% wider.
+
+.. list-table:: ION of the extracted core, uA
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit)
+     - Slow
+     - Typical
+     - Fast
+   * - ION at 1/2, the corner's Vin (at most 40)
+     - 19.61
+     - 29.76
+     - 36.98
+   * - ION at 2/3, the corner's Vin (18 to 40)
+     - 18.15
+     - 23.00
+     - 28.46
+   * - ION at 1/2, 1.0 V (at least 12)
+     - 25.81
+     - 29.95
+     - 32.37
+   * - ION at 1/2, 1.2 V (at most 40)
+     - 28.01
+     - 33.42
+     - 38.97
+   * - ION at 2/3, 1.2 V (at most 40)
+     - 20.22
+     - 24.48
+     - 29.02
+
+The narrowest rows are ION at 2/3 and slow, 0.8% over its floor, and ION at 1/2 and 1.2 V at fast, 2.6% under its ceiling.
 
 Design failures
 ---------------
@@ -284,4 +315,7 @@ Extracted core bench five times slower than the schematic
    Magic writes each of the 300 limiter and 300 cascode fingers as a device, and the PSP model is evaluated once per device. The build folds parallel fingers back into multi-finger devices (see Extraction), which brought the core bench from more than 24 to about 10 CPU minutes a corner.
 
 ION at 2/3 at slow under 18 uA on the extracted core
-   The drawn core loads the plates more than the schematic's estimates did, mainly the top plates with 85 to 97 fF to VSS against 50 fF, and the limiter charge that these loads take is missing at VOUT. ION at 2/3 at slow fell from 18.24 uA (schematic with estimated loads) to 17.95 uA. Spacing the plate tracks brought it to 17.99 uA, still under the 18 uA of core_ion_twothirds_min. This is not fixed. The layout has no large load left to remove, so the fix belongs to the limiter current and its bias, which sit between this row and the 40 uA rows at fast.
+   The drawn core loads the plates more than the schematic's estimates did, mainly the top plates with 85 to 97 fF to VSS against 50 fF, and the limiter charge that these loads take is missing at VOUT. ION at 2/3 at slow fell from 18.24 uA (schematic with estimated loads) to 17.95 uA. Spacing the plate tracks brought it to 17.99 uA, still under the 18 uA of core_ion_twothirds_min. The layout has no large load left to remove, so the IREP sink M12 of the bias cell is now 0.5% wider, which raises ILIM by 0.5% at every corner. ION at 2/3 and slow is then 18.15 uA, and ION at 1/2 and 1.2 V at fast 38.97 uA against 40 (``signoff sim`` of the core bench at slow and fast).
+
+Efficiency at fast under 50% on the extracted core
+   The efficiency bench at fast gave 49.14% with the extracted core, against 55.69% with the schematic core, which carries no plate or wiring loads. Two scratch copies of that run folder, run by hand with ngspice, located the loss. Without the 576 fF from each bottom plate to VSS the efficiency was 50.97%, and without any extracted wiring capacitance 56.32%. Most of the rest was charge that VIN delivers at every edge into the wiring of the drivers, which switch in every cycle: their y, close and open tracks ran side by side (78 fF between close and y and 62 fF between close and open, over the nine drivers), and the P1 and P2 tracks shared 63 fF. With empty tracks between these nets and the risers 1.2 um apart, the couplings fell to 35, 28 and 51 fF, and the efficiency at fast rose to 50.88% (``signoff sim`` of the efficiency bench at fast). The bottom plates cannot shed their load, because the Metal5 plate of a MIM unit faces the substrate over its whole area.
