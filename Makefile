@@ -37,7 +37,7 @@ LAYOUTS := power_core bias nonoverlap
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@echo "draw $*"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) \

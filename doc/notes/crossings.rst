@@ -138,7 +138,7 @@ Misses
 ------
 
 ION at 1/2 and 1.2 V at fast_low
-   The core bench gave 40.61 uA at ff and 70 C, against 39.32 uA at the fast corner, whose only other difference is Vin before the window (0.9 V for the first 17.7 us here, 1.2 V there). The limiter bias most likely still carries the earlier Vin about 5 us after the last Vin step, through the slow VLC node (R4 with 1 pF to VIN), but this was not traced. The case is not mended yet, because the bias cell is being reworked for matching, and it stays listed until the reworked cell has been run through ``make crossings`` again.
+   The core bench gave 40.61 uA at ff and 70 C, against 39.32 uA at the fast corner, whose only other difference is Vin before the window (0.9 V for the first 17.7 us here, 1.2 V there). The limiter bias most likely still carries the earlier Vin about 5 us after the last Vin step, through the slow VLC node (R4 with 1 pF to VIN), but this was not traced. The case is not mended yet, because the bias cell is being reworked for matching, and it stays listed until the reworked cell has been run through ``make crossings`` again. The core bench alone was run again at fast_low on the stacked replica and the extracted core, before the drivers' tracks were spaced and M12 was widened (``signoff sim benches/crossings.toml core --corner fast_low --samples 0``). It gave 40.01 uA, still over 40, with 27.40 uA at 1/2 and 26.63 uA at 2/3 at the corner's Vin, 36.45 uA at 1/2 and 1.0 V, and 29.40 uA at 2/3 and 1.2 V. The present M12 adds about 0.5% to each.
 
 Negative ION at 1/3 and 0.9 V
    At 0.9 V, 1/3 of Vin is below the 400 mV that the bench holds on Vout, so the stage draws current from Vout (down to -67.8 uA at fast_low). No row judges ion_third_ua, and the ratio check keeps 1/3 out of use there, because its tap (0.9 Vin / 3) is then below any Vref in range.
