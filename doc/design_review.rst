@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and ran no simulation. Each fault below was shown with its failing case and fixed in the plan, and no limit was eased. A second reading of the plan gave the cases R1 to R5, which were taken into the first transistor cut. A review of the first transistor circuit gave R6 to R8, each with its run.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and ran no simulation. Each fault below was shown with its failing case and fixed in the plan, and no limit was eased. A second reading of the plan gave the cases R1 to R5, which were taken into the first transistor cut. A review of the first transistor circuit gave R6 to R8, each with its run. After R6 to R8 were repaired, a reviewer who had only the specification and the changed design worked concrete cases through it and ran them on the extracted core, which gave R9 to R14. The runs of R9 to R14 were scratch decks and copies of the sign-off configuration outside the project, and none of these cases is repaired yet.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Medium
      - The output capacitor is 48 units of 74.5 by 74.5 µm (5,550 µm² each), 400.2 pF against 399.5 pF before.
      - the top-level netlist, spice/sc_converter.spice
+   * - R9
+     - At slow, 0.9 V and Vref 500 mV the stage sits at 2/3 and carries only 6.3 µA at 500 mV (17.5 µA at 450 mV), because the PMOS of the transmission gates D to G, with their bulk at VIN, have 0.5 to 0.6 V of drive and 0.3 to 0.4 V of body bias. The wake-up at 9 µA ends at 482.3 mV, 17.7 mV under Vref and set by the headroom, and takes 30.05 µs.
+     - High
+     - Not repaired. Those PMOS need a well that follows the higher of their terminals and four times their width, which gave 15.9 µA at 500 mV on the schematic core. Until then Vref above about 470 mV needs Vin of at least 0.95 V on slow, cold silicon (README, limits of use).
+     - core bench at 2/3 with Vout held at 450 to 500 mV, and wake_up at slow with Vref 500 mV, both extracted; listed in signoff/pending
+   * - R10
+     - The wake-up at slow misses 30 µs for parts whose ILIM at slow is under about 10.5 to 10.7 µA. Over 20 mismatch samples at slow ILIM spans 9.97 to 17.28 µA (sigma over mean 13.8%), so about 10 to 13% of parts fail, an estimate from a fit through two whole-circuit runs (23.1 µs at 12.25 µA, 33.9 µs at 10.18 µA).
+     - High
+     - Not repaired. It needs the ILIM spread of R7 closed, or more limiter current during the wake-up alone.
+     - ilim at slow with 20 samples, and wake_up at slow with R1 of the bias lengthened for a low I0, extracted core; listed in signoff/pending with R7
+   * - R11
+     - The controller keeps a step-down decision with no time-out. At Vref 500 mV the stage at 2/3 and no load passes the check of the lower tap at 1.2 V, Vin then falls to 0.9 V, and the load's return carries out the 12 µs old decision: Vout falls from 505.1 to 433.5 mV and stays under 470 mV for 3.2 µs at typical.
+     - High
+     - Not repaired. A step-down decision must expire when no wrap carries it out within a few quarters of the check, or CHK must be sampled again at the wrap.
+     - whole-circuit run at typical with the Vin drop at 40 µs and 6 µA from 45 µs, extracted core; listed in signoff/pending for the logic bench
+   * - R12
+     - Under mismatch at slow, 0.9 V and Vref 500 mV the comparator delay reaches 102.3 ns (seed 24) and 96.8 ns (seed 5) against 96 ns, because the tail has only about 25 mV of VSD there. The delay row is judged without mismatch.
+     - Medium
+     - Not repaired. The tail needs more VSD at 500 mV, or the delay must be sized for the tail current at -3 sigma.
+     - comparator bench at slow with 40 samples; listed in signoff/pending
+   * - R13
+     - The IP holds 402,918 µm² of MIM (output capacitor, flying capacitors and bias), 2.3 times the 174,800 µm² that the PDK's recommended rule MIM.gR allows a chip.
+     - Low
+     - The area and the excess are stated for the integrator (README, limits of use). The top level is not drawn, so no run checks it.
+     - arithmetic from the netlists, not simulated
+   * - R14
+     - The ION rows at fast are met only without mismatch. Over 20 samples at fast ILIM spans 15.39 to 23.56 µA, and 11 samples lie above the 18.69 µA at which ION at 1/2 and 1.2 V reaches 40 µA in proportion.
+     - Low
+     - Not repaired. The ION window needs the ILIM spread of R7 closed.
+     - ilim at fast with 20 samples (schematic bias); the core bench was not run on a sample; listed in signoff/pending

@@ -59,6 +59,14 @@ Every figure below is from the schematic: the leaf cells as netlisted from xsche
 | Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: lowest Vout, band Vref - 30 mV | at least 0.32 | 0.33068 | V | typical vdd=1.2 | 0.33068 | 0.33068 | met on the schematic |
 | Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: highest Vout, band Vref + 30 mV | at most 0.38 | 0.3585 | V | typical vdd=1.2 | 0.3585 | 0.3585 | met on the schematic |
 
+## Layout
+
+The power stage, the bias cell and the nonoverlap generator are drawn by short Magic Tcl scripts in layout/, from the PDK's device generators, and `make layout` writes their GDS into build/layout. In the power stage the two flying capacitors are equal arrays of 80 MIM units each, mirrored about a centre row of drivers and switches, and the limiters of A and B are one interdigitated PMOS. The whole-circuit benches simulate the power stage as Magic extracts it (capacitance only), with the fingers of each transistor folded back into one device. The drawn bias and nonoverlap are simulated extracted only on the power stage's own bench (signoff/power_core.toml).
+
+![power_core layout](doc/power_core_layout.png)
+
+The plot is drawn by `make plot` from the GDS of layout/power_core.tcl.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -103,6 +111,12 @@ A fast fall of VIN can take VOUT below the band at the ends of the Vref range, b
 | 350 mV | 3 µA | 1/3 | 302.9 mV | 47.1 mV | 2.2 µs |
 
 At Vref 500 mV VOUT stays below 470 mV for 2.5 µs. At Vref 400 mV the same drop stays within the band at every corner (the line-step row). Neither end case was run at the slow or fast corner.
+
+On slow silicon at 0 C the stage cannot hold Vref above about 470 mV with VIN at 0.9 V. At Vref 500 mV it carries 6.3 µA at 2/3, so with 9 µA VOUT settles at about 482 mV, set by the switches' headroom (design review R9). From 0.95 V of VIN it carries 16.5 µA at 500 mV.
+
+A step-down decision is kept until the stage next runs, so a fall of VIN after the check at no load can take VOUT to 433.5 mV at Vref 500 mV and typical when the load returns (design review R11).
+
+The IP holds about 403,000 µm² of MIM capacitor (the 400 pF output capacitor, the flying capacitors and the bias), 2.3 times the 174,800 µm² per chip that the PDK's recommended rule MIM.gR allows. Plan the chip's MIM budget for it, or check with that rule turned off.
 
 ## Files
 
