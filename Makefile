@@ -30,17 +30,19 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols not found"; exit 1; }
 
-# Draw the power core with the kit's Magic generators
+# Draw each analog cell with the kit's Magic generators
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 
-layout: build/layout/power_core.gds
+LAYOUTS := power_core bias nonoverlap
 
-build/layout/power_core.gds: layout/power_core.tcl
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@echo "draw power_core"
+	@echo "draw $*"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) \
-		< /dev/null > power_core.log 2>&1 || { tail -20 power_core.log; exit 1; }
-	@grep -q '^wrote ' build/layout/power_core.log || { tail -20 build/layout/power_core.log; echo "$@: Magic wrote no GDS"; exit 1; }
+		< /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@grep -q '^wrote ' build/layout/$*.log || { tail -20 build/layout/$*.log; echo "$@: Magic wrote no GDS"; exit 1; }
 
 # Picture of the drawn core for the notes
 plot: doc/power_core_layout.png

@@ -96,8 +96,8 @@ C {lab_pin.sym} 1220 490 0 0 {name=l59 lab=VIN}
 C {lab_pin.sym} 1180 520 0 0 {name=l60 lab=VLP}
 C {lab_pin.sym} 1220 550 0 0 {name=l61 lab=LR1}
 C {lab_pin.sym} 1220 520 0 0 {name=l62 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
-T {4.1 pF to VIN, takes the limiter channel charge} 1660 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {4.1 pF to VIN in four units, takes the limiter channel charge} 1660 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 490 0 0 {name=l63 lab=VLP}
 C {lab_pin.sym} 1600 550 0 0 {name=l64 lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -236,14 +236,6 @@ C {lab_pin.sym} 1620 1530 0 0 {name=l153 lab=NB}
 C {lab_pin.sym} 1580 1560 0 0 {name=l154 lab=BOOST}
 C {lab_pin.sym} 1620 1590 0 0 {name=l155 lab=NBB}
 C {lab_pin.sym} 1620 1560 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 1560 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-T {VBP route to both comparators} 2060 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 1530 0 0 {name=l157 lab=VBP}
-C {lab_pin.sym} 2000 1590 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
-T {VLP route to the power stage} 60 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1790 0 0 {name=l159 lab=VLP}
-C {lab_pin.sym} 0 1850 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1820 0 0 {name=M38 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cascode unit, small so that little gate charge kicks VLC} 460 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1790 0 0 {name=l161 lab=LR}
@@ -266,10 +258,6 @@ C {lab_pin.sym} 1620 1790 0 0 {name=l171 lab=VIN}
 C {lab_pin.sym} 1580 1820 0 0 {name=l172 lab=PDB}
 C {lab_pin.sym} 1620 1850 0 0 {name=l173 lab=VLC}
 C {lab_pin.sym} 1620 1820 0 0 {name=l174 lab=VIN}
-C {sg13g2_pr/cap_cpara.sym} 2000 1820 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
-T {VLC route to the power stage} 2060 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 1790 0 0 {name=l175 lab=VLC}
-C {lab_pin.sym} 2000 1850 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R3 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=8 m=1}
 T {R2 / 20, carries the boost sink} 60 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2050 0 0 {name=l177 lab=VLP}
@@ -422,3 +410,12 @@ C {ipin.sym} -400 -340 0 0 {name=p3 lab=PD}
 C {opin.sym} -400 -320 0 0 {name=p4 lab=VBP}
 C {opin.sym} -400 -300 0 0 {name=p5 lab=VLP}
 C {opin.sym} -400 -280 0 0 {name=p6 lab=VLC}
+C {sg13g2_pr/cap_cmim.sym} 2400 520 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 490 0 0 {name=l275 lab=VLP}
+C {lab_pin.sym} 2400 550 0 0 {name=l276 lab=VIN}
+C {sg13g2_pr/cap_cmim.sym} 2400 780 0 0 {name=C9 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 750 0 0 {name=l277 lab=VLP}
+C {lab_pin.sym} 2400 810 0 0 {name=l278 lab=VIN}
+C {sg13g2_pr/cap_cmim.sym} 2400 1040 0 0 {name=C10 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1010 0 0 {name=l279 lab=VLP}
+C {lab_pin.sym} 2400 1070 0 0 {name=l280 lab=VIN}

@@ -1,0 +1,462 @@
+# bias layout
+
+set out [lindex $argv end]
+crashbackups stop
+drc off
+load bias -silent
+
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# Via of one cut class with its metal overlap on both sides
+proc via {cut below above x y {w 0.2} {h 0.2} {over 0.05}} {
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set y1 [expr {$y - $h / 2.0}]
+    set y2 [expr {$y + $h / 2.0}]
+    rect $below [expr {$x1 - $over}] [expr {$y1 - $over}] [expr {$x2 + $over}] [expr {$y2 + $over}]
+    rect $above [expr {$x1 - $over}] [expr {$y1 - $over}] [expr {$x2 + $over}] [expr {$y2 + $over}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+proc vwire {layer x y1 y2 {w 0.2}} {
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+proc hwire {layer y x1 x2 {h 0.3}} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    rect $layer $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
+}
+
+# Device cells from the kit's generators, one cell for each size
+set cells [dict create]
+proc devcell {type args} {
+    global cells
+    set key "$type $args"
+    if {![dict exists $cells $key]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$type scratch {*}$args
+        set def [instance list celldef scratch]
+        select cell scratch
+        delete
+        dict set cells $key $def
+    }
+    return [dict get $cells $key]
+}
+
+proc place {def x y {orient ""}} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    if {$orient eq ""} {
+        getcell $def child 0 0
+    } else {
+        getcell $def $orient child 0 0
+    }
+}
+
+# Channel tracks, from the row outwards
+set channels [dict create \
+    r {NR VSS VLP VLCR VLB} \
+    n {VSS PDB NB N4 NR N5 VC VBP VC2 NC N12 VCR VCR2 VLCR NL ST NS CT BST BOOSTB
+       NBB NBC NBD VCB VLB VLC BOOST BOOSTD} \
+    gn {PD PDB NB VC VC2 VCR VCR2 ST CT BST NBB VCB BOOST BOOSTB BOOSTD} \
+    gp {PD PDB VBP VLP CT BST BOOSTB BOOST VLCR} \
+    p {VIN PDB VBP NB VC VCR LR1 LR2 LR3 LR4 LR5 LR6 LR7 LR VLP NU NUC ST CT NX BST
+       BOOSTB BOOST BOOSTD VLB VLCR VLC VSS}]
+
+# Geometry: NMOS hang from nt, PMOS stand on pb
+set nt 0.0
+set row_height 5.0
+set gate_count [expr {[llength [dict get $channels gn]] + [llength [dict get $channels gp]]}]
+set pb [expr {$nt + 2.6 + ($gate_count - 1) * 0.6}]
+set ptap_y [expr {$nt - $row_height - 1.05}]
+set ntap_y [expr {$pb + $row_height + 1.05}]
+set n_last [expr {$nt - $row_height - 2.0 - ([llength [dict get $channels n]] - 1) * 0.6}]
+set p_last [expr {$pb + $row_height + 2.0 + ([llength [dict get $channels p]] - 1) * 0.6}]
+
+proc track_y {channel net} {
+    global channels nt pb row_height n_last
+    set index [lsearch -exact [dict get $channels $channel] $net]
+    if {$index < 0} { error "no track for $net in channel $channel" }
+    switch $channel {
+        r { return [expr {$n_last - 1.2 - $index * 0.6}] }
+        n { return [expr {$nt - $row_height - 2.0 - $index * 0.6}] }
+        gn { return [expr {$nt + 1.3 + $index * 0.6}] }
+        gp {
+            set offset [llength [dict get $channels gn]]
+            return [expr {$nt + 1.3 + ($offset + $index) * 0.6}]
+        }
+        p { return [expr {$pb + $row_height + 2.0 + $index * 0.6}] }
+    }
+}
+set r_last [track_y r [lindex [dict get $channels r] end]]
+
+# Track extents, keyed by channel and net
+set spans [dict create]
+proc reach {channel net x} {
+    global spans
+    set key [list $channel $net]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] lo hi
+        if {$x < $lo} { set lo $x }
+        if {$x > $hi} { set hi $x }
+        dict set spans $key [list $lo $hi]
+    } else {
+        dict set spans $key [list $x $x]
+    }
+}
+
+# Gate of a device: riser, via and a Metal2 drop to its own half of the gate channel
+proc gate_pin {row x net} {
+    global nt pb
+    if {$row eq "n"} {
+        set gy [expr {$nt + 0.22}]
+        set vy [expr {$gy + 0.6}]
+        set channel gn
+    } else {
+        set gy [expr {$pb - 0.22}]
+        set vy [expr {$gy - 0.6}]
+        set channel gp
+    }
+    vwire m1 $x $gy $vy 0.16
+    via via1 m1 m2 $x $vy 0.2 0.2 0.05
+    set ty [track_y $channel $net]
+    vwire m2 $x $vy [expr {$ty + ($ty > $vy ? 0.15 : -0.15)}] 0.3
+    via via2 m2 m3 $x $ty 0.2 0.2 0.05
+    reach $channel $net $x
+}
+
+# Source or drain stripe: a Metal2 drop from the stripe to its track
+proc sd_pin {row x yc net} {
+    global ptap_y ntap_y
+    set ty [track_y $row $net]
+    if {$row eq "n"} {
+        vwire m2 $x $yc [expr {$ty - 0.15}]
+        if {$net eq "VSS"} { via via1 m1 m2 $x $ptap_y 0.2 0.2 0.05 }
+    } else {
+        vwire m2 $x $yc [expr {$ty + 0.15}]
+        if {$net eq "VIN"} { via via1 m1 m2 $x $ntap_y 0.2 0.2 0.05 }
+    }
+    via via2 m2 m3 $x $ty 0.2 0.2 0.05
+    reach $row $net $x
+}
+
+# One device at x, stripes alternating from the source; returns its right edge
+proc device {row x w l nf gate drain source} {
+    global nt pb
+    set p [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
+    set half [expr {($nf * $p + 0.3) / 2.0}]
+    set cx [expr {$x + $half}]
+    # A long narrow gate gets a shorter contact of its own, because the joined
+    # gate contact runs over the stripes' contacts closer than the Metal1 space
+    set gate_options {conn_gates 1}
+    if {$w < 0.3 && $l > 0.5} { set gate_options {conn_gates 0 polycov 50} }
+    if {$row eq "n"} {
+        set def [devcell sg13_lv_nmos w $w l $l nf $nf m 1 topc 1 botc 0 viagate 0 {*}$gate_options]
+        set oy [expr {$nt + 0.095 - $w / 2.0}]
+        set yc [expr {$nt - $w / 2.0}]
+    } else {
+        set def [devcell sg13_lv_pmos w $w l $l nf $nf m 1 topc 0 botc 1 viagate 0 {*}$gate_options]
+        set oy [expr {$pb - 0.095 + $w / 2.0}]
+        set yc [expr {$pb + $w / 2.0}]
+    }
+    place $def $cx $oy
+    if {$w <= 0.6} {
+        # short stripes are lengthened away from the gates for the Metal1 area rule
+        set reach_y [expr {$row eq "n" ? $yc - $w / 2.0 - 0.3 : $yc + $w / 2.0 + 0.3}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            vwire m1 [expr {$cx + ($j - $nf / 2.0) * $p}] $yc $reach_y 0.26
+        }
+    }
+    for {set j 0} {$j <= $nf} {incr j} {
+        set net [expr {$j % 2 == 0 ? $source : $drain}]
+        sd_pin $row [expr {$cx + ($j - $nf / 2.0) * $p}] $yc $net
+    }
+    gate_pin $row [expr {$cx + (0.5 - $nf / 2.0) * $p}] $gate
+    return [expr {$x + 2 * $half}]
+}
+
+# Devices as name, finger width, length, fingers, gate, drain and source.
+# The NB mirror family (M4, M3, M12, M23, M35) and its cascodes sit side by side.
+set nmos {
+    M4 2 2 8 NB N4 NR
+    M3 2 2 1 NB NB VSS
+    M12 2.01 2 2 NB NC VSS
+    M23 2 2 4 NB ST NS
+    M35 2 2 40 NBB NBC VSS
+    M5 2 1 2 VC N5 N4
+    M13 2 1 2 VCR N12 NC
+    M36 2 0.75 42 VCB NBD NBC
+    M10 1 4 1 VC VC VC2
+    M11 1 4 1 VC2 VC2 VSS
+    M44 1.4 1 1 VCR VCR VCR2
+    M45 0.5 2 1 VCR2 VCR2 VSS
+    M6 0.3 0.13 1 PDB VBP N5
+    M14 1 0.13 1 PDB VLCR N12
+    M24 0.5 0.13 1 PDB NS VSS
+    M2 0.15 0.13 1 PD PDB VSS
+    M18 0.3 0.13 1 PD NB VSS
+    M19 0.15 0.13 1 PD VC VSS
+    M46 0.15 0.13 1 PD VCR VSS
+    M26 0.3 0.13 1 PD CT VSS
+    M20 0.15 0.13 1 ST VBP NL
+    M21 0.15 40 1 PDB NL VSS
+    M29 0.15 1 1 CT BST VSS
+    M30 0.15 0.13 1 PD BST VSS
+    M32 0.15 0.13 1 BST BOOSTB VSS
+    M48 0.3 0.13 1 BOOSTB BOOST VSS
+    M50 0.15 0.13 1 BOOST BOOSTD VSS
+    M37 1 0.13 1 BOOST NB NBB
+    M51 0.3 0.13 1 BOOSTD NBB VSS
+    M52 1 0.13 1 BOOST VCR VCB
+    M53 0.3 0.13 1 BOOSTD VCB VSS
+    M54 1 0.13 1 BOOST VLB NBD
+    M55 1 0.13 1 BOOST VLB VLCR
+    M41 4 0.13 1 BOOST VLB VLC
+}
+
+# The bias units (M9, M7, M8, M25, M43) and the replica stack (M15 to M63,
+# then the boost units M33) each sit side by side in one orientation.
+set pmos {
+    M9 1 1 1 VBP VC VIN
+    M7 4 1 1 VBP VBP VIN
+    M8 4 1 1 VBP NB VIN
+    M25 4 1 1 VBP CT VIN
+    M43 1 1 1 VBP VCR VIN
+    M15 1 0.5 8 VLP LR1 VIN
+    M57 1 0.5 8 VLP LR2 LR1
+    M58 1 0.5 8 VLP LR3 LR2
+    M59 1 0.5 8 VLP LR4 LR3
+    M60 1 0.5 8 VLP LR5 LR4
+    M61 1 0.5 8 VLP LR6 LR5
+    M62 1 0.5 8 VLP LR7 LR6
+    M63 1 0.5 8 VLP LR LR7
+    M33 1 0.5 20 VLP NU VIN
+    M38 0.3 0.25 1 VLCR VLP LR
+    M39 0.3 0.25 20 VLCR NUC NU
+    M34 1 0.13 1 BOOSTB VLP NUC
+    M1 0.15 0.13 1 PD PDB VIN
+    M16 0.3 0.13 1 PDB VBP VIN
+    M17 0.3 0.13 1 PDB VLP VIN
+    M22 0.3 0.13 1 PDB ST VIN
+    M40 0.3 0.13 1 PDB VLC VIN
+    M27 0.3 0.13 1 PD NX VIN
+    M28 0.3 1 1 CT BST NX
+    M31 0.3 0.13 1 BST BOOSTB VIN
+    M47 0.6 0.13 1 BOOSTB BOOST VIN
+    M49 0.3 0.13 1 BOOST BOOSTD VIN
+    M42 4 0.13 1 BOOSTB VLC VLB
+    M56 1 0.13 1 BOOSTB VLCR VLB
+}
+
+# Rows, right of the riser columns
+set riser_x0 1.0
+set row_x0 26.0
+set gap 1.0
+
+puts "placing NMOS"
+set x $row_x0
+foreach {name w l nf gate drain source} $nmos {
+    set x [expr {[device n $x $w $l $nf $gate $drain $source] + $gap}]
+}
+set n_end $x
+
+puts "placing PMOS"
+set x $row_x0
+foreach {name w l nf gate drain source} $pmos {
+    set x [expr {[device p $x $w $l $nf $gate $drain $source] + $gap}]
+}
+set p_end $x
+
+# Substrate tie under the NMOS, well tie and well over the PMOS
+rect ptap [expr {$row_x0 - 1.0}] [expr {$ptap_y - 0.25}] $n_end [expr {$ptap_y + 0.25}]
+rect ptapc [expr {$row_x0 - 0.9}] [expr {$ptap_y - 0.13}] [expr {$n_end - 0.1}] [expr {$ptap_y + 0.13}]
+rect m1 [expr {$row_x0 - 0.9}] [expr {$ptap_y - 0.15}] [expr {$n_end - 0.1}] [expr {$ptap_y + 0.15}]
+rect ntap [expr {$row_x0 - 1.0}] [expr {$ntap_y - 0.25}] $p_end [expr {$ntap_y + 0.25}]
+rect ntapc [expr {$row_x0 - 0.9}] [expr {$ntap_y - 0.13}] [expr {$p_end - 0.1}] [expr {$ntap_y + 0.13}]
+rect m1 [expr {$row_x0 - 0.9}] [expr {$ntap_y - 0.15}] [expr {$p_end - 0.1}] [expr {$ntap_y + 0.15}]
+rect nwell [expr {$row_x0 - 1.5}] [expr {$pb - 1.0}] [expr {$p_end + 0.5}] [expr {$ntap_y + 0.75}]
+
+# Resistor snakes, 20 um segments at a 0.98 um pitch; each has b + 1 segments
+proc resistor {type x y nx flip} {
+    set def [devcell $type w 0.5 l 20 nx $nx snake 1 bar 0 guard 0]
+    set half [expr {($nx - 1) * 0.49}]
+    set cx [expr {$x + $half + 0.45}]
+    # The generator leaves the poly between the last contact and the body
+    # undrawn, which opens the resistor, so it is painted into the cell here.
+    load $def
+    if {$nx % 2 == 0} {
+        rect poly [expr {$half - 0.25}] -10.165 [expr {$half + 0.25}] -9.885
+    } else {
+        rect poly [expr {$half - 0.25}] 10.2 [expr {$half + 0.25}] 10.48
+    }
+    load bias
+
+    if {$nx % 2 == 0} {
+        # both ends on one side: flip so that they face the channel
+        if {$flip} {
+            place $def $cx [expr {$y - 10.165}] v
+        } else {
+            place $def $cx [expr {$y + 10.165}]
+        }
+        set ends [list [expr {$cx - $half}] $y [expr {$cx + $half}] $y]
+    } else {
+        place $def $cx [expr {$y - 10.48}]
+        set ends [list [expr {$cx - $half}] [expr {$y - 20.96}] [expr {$cx + $half}] $y]
+    }
+    return [list [expr {$x + 2 * $half + 0.9}] $ends]
+}
+
+# Resistor end to its track on Metal2
+proc resistor_pin {channel x y net} {
+    set ty [track_y $channel $net]
+    vwire m2 $x $y [expr {$ty + ($ty > $y ? 0.15 : -0.15)}]
+    via via2 m2 m3 $x $ty 0.2 0.2 0.05
+    reach $channel $net $x
+}
+
+puts "placing resistors"
+set res_y [expr {$r_last - 1.5}]
+set x $row_x0
+foreach {name type nx a b} {R1 rppd 110 NR VSS R2 rppd 180 VLP VLCR} {
+    lassign [resistor $type $x $res_y $nx 1] x ends
+    lassign $ends xa ya xb yb
+    resistor_pin r $xa $ya $a
+    resistor_pin r $xb $yb $b
+    set x [expr {$x + 3.0}]
+}
+
+# R3 has nine segments, so its far end comes back up beside it
+lassign [resistor rppd $x $res_y 9 1] r3_end ends
+lassign $ends xa ya xb yb
+set side_x [expr {$xa - 1.2}]
+hwire m2 $ya [expr {$side_x - 0.1}] [expr {$xa + 0.18}] 0.37
+resistor_pin r $side_x $ya VLP
+resistor_pin r $xb $yb VLB
+set res_bottom [expr {$ya - 1.0}]
+
+# Capacitor units in a row above the PMOS channel, bottom plates aligned
+set cap_base [expr {$p_last + 7.0}]
+proc capacitor {x size plus minus} {
+    global cap_base
+    set def [devcell cap_cmim w $size l $size nx 1 ny 1]
+    set h [expr {$size / 2.0}]
+    set cx [expr {$x + $h + 0.6}]
+    set cy [expr {$cap_base + $h + 0.6}]
+    place $def $cx $cy
+
+    # top plate tab down to a TopVia1 and Via4 landing, then Metal4 to the channel
+    set top_y [expr {$cap_base - 2.5}]
+    rect m6 [expr {$cx - 0.82}] [expr {$top_y - 1.0}] [expr {$cx + 0.82}] [expr {$cy - $h + 0.5}]
+    via via5 m5 m6 $cx $top_y 1.0 1.0 0.5
+    via via4 m4 m5 $cx $top_y 1.0 1.0 0.1
+    set ty [track_y p $plus]
+    via via3 m3 m4 $cx $ty 0.2 0.2 0.05
+    vwire m4 $cx [expr {$ty - 0.15}] [expr {$top_y + 0.6}] 1.0
+    reach p $plus $cx
+
+    # bottom plate tab on Metal5, landing below the top plate's
+    set bx [expr {$cx + ($h > 3.0 ? 4.0 : 2.0)}]
+    set bottom_y [expr {$top_y - 3.0}]
+    rect m5 [expr {$bx - 0.6}] [expr {$bottom_y - 0.6}] [expr {$bx + 0.6}] [expr {$cap_base + 0.1}]
+    via via4 m4 m5 $bx $bottom_y 1.0 1.0 0.1
+    set ty [track_y p $minus]
+    via via3 m3 m4 $bx $ty 0.2 0.2 0.05
+    vwire m4 $bx [expr {$ty - 0.15}] [expr {$bottom_y + 0.6}] 1.0
+    reach p $minus $bx
+    return [expr {$x + $size + 1.2}]
+}
+
+puts "placing capacitors"
+set x $row_x0
+foreach {name size plus minus} {
+    C1 26 VLP VIN C8 26 VLP VIN C9 26 VLP VIN C10 26 VLP VIN
+    C7 26 VLC VIN C3 20 CT VSS C2 4 ST VIN
+} {
+    set x [expr {[capacitor $x $size $plus $minus] + 2.0}]
+}
+
+# R4 stands beside the capacitors with its ends down towards the PMOS channel
+set x [expr {max($x, $p_end) + 2.0}]
+lassign [resistor rhigh $x [expr {$p_last + 2.0}] 120 0] r4_end ends
+lassign $ends xa ya xb yb
+resistor_pin p $xa $ya VLCR
+resistor_pin p $xb $yb VLC
+
+# Ports leave at the left edge, on their tracks
+foreach {channel net} {p VIN n VSS gn PD gp VBP gp VLP p VLC} {
+    reach $channel $net 0.0
+}
+
+# Metal4 risers join each net's tracks in different channels
+set column 0
+foreach net [lsort -unique [concat {*}[dict values $channels]]] {
+    set present {}
+    foreach channel {r n gn gp p} {
+        if {[dict exists $spans [list $channel $net]]} { lappend present $channel }
+    }
+    if {[llength $present] < 2} continue
+    set rx [expr {$riser_x0 + 0.6 + $column * 0.6}]
+    incr column
+    set ys {}
+    foreach channel $present {
+        set ty [track_y $channel $net]
+        via via3 m3 m4 $rx $ty 0.2 0.2 0.05
+        reach $channel $net $rx
+        lappend ys $ty
+    }
+    set ys [lsort -real $ys]
+    vwire m4 $rx [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}] 0.3
+}
+puts "risers: $column, last at [expr {$riser_x0 + 0.6 + ($column - 1) * 0.6}]"
+if {$riser_x0 + 0.6 + $column * 0.6 > $row_x0 - 1.5} { error "riser columns run into the rows" }
+
+# Tracks
+dict for {key span} $spans {
+    lassign $key channel net
+    lassign $span lo hi
+    hwire m3 [track_y $channel $net] [expr {$lo - 0.15}] [expr {$hi + 0.15}]
+}
+
+# Port labels, in the schematic's order
+set index 0
+foreach {net channel} {VIN p VSS n PD gn VBP gp VLP gp VLC p} {
+    incr index
+    set y [track_y $channel $net]
+    box 0.0 [snap [expr {$y - 0.05}]] 0.1 [snap [expr {$y + 0.05}]]
+    label $net c m3
+    port make $index
+}
+
+select top cell
+puts "bias box [box values]"
+gds write $out
+
+# Magic writes the resistors without EXTBlock, and rhigh without the nSD that
+# must equal its pSD, so both are added to the resistor cells of the GDS
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+exec $python - $out << {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+grid = layout.dbu
+for cell in layout.each_cell():
+    if not cell.name.startswith(("rppd", "rhigh")):
+        continue
+    poly = db.Region()
+    for number in (5, 128):
+        poly += db.Region(cell.shapes(layout.layer(number, 0)))
+    block = db.Region(poly.bbox()).sized(int(round(0.18 / grid)))
+    cell.shapes(layout.layer(111, 0)).insert(block)
+    if cell.name.startswith("rhigh"):
+        cell.shapes(layout.layer(7, 0)).insert(db.Region(cell.shapes(layout.layer(14, 0))))
+    print("marked", cell.name)
+layout.write(sys.argv[1])
+}
+puts "wrote $out"
+quit -noprompt
