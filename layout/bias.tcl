@@ -61,36 +61,38 @@ proc place {def x y {orient ""}} {
 # Channel tracks, from the row outwards
 set channels [dict create \
     r {NR VSS VLP VLCR VLB} \
-    n {VSS PDB NB N4 NR N5 VC VBP VC2 NC N12 VCR VCR2 VLCR NL ST NS CT BST BOOSTB
-       NBB NBC NBD VCB VLB VLC BOOST BOOSTD} \
-    gn {PD PDB NB VC VC2 VCR VCR2 ST CT BST NBB VCB BOOST BOOSTB BOOSTD} \
-    gp {PD PDB VBP VLP CT BST BOOSTB BOOST VLCR} \
-    p {VIN PDB VBP NB VC VCR LR1 LR2 LR3 LR4 LR5 LR6 LR7 LR VLP NU NUC ST CT NX BST
-       BOOSTB BOOST BOOSTD VLB VLCR VLC VSS}]
+    n {VSS NS NL NBC NBD N4 NR VCR NB VC N5 NC N12 VC2 VCR2 VCB CT VLC VLB VLCR VBP
+       BST PDB BOOSTB NBB BOOST BOOSTD} \
+    gn {ST NBB VCR NB VC VC2 VCR2 VCB CT BST PD PDB BOOST BOOSTB BOOSTD} \
+    gp {PD BOOSTB BOOST PDB VLP VLCR BST CT VBP} \
+    p {VIN ST LR1 LR2 LR3 LR4 LR5 LR6 LR7 LR NU NUC VCR NB VC CT BST NX VLC VLB VLCR
+       VBP VLP PDB BOOSTB BOOST BOOSTD VSS}]
 
-# Geometry: NMOS hang from nt, PMOS stand on pb
+# Geometry: NMOS hang from nt, PMOS stand on pb. Tracks sit two slots apart,
+# and the slot between holds a VSS shield wherever a swinging net is next to it.
 set nt 0.0
+set pitch 1.2
 set row_height 5.0
 set gate_count [expr {[llength [dict get $channels gn]] + [llength [dict get $channels gp]]}]
-set pb [expr {$nt + 2.6 + ($gate_count - 1) * 0.6}]
+set pb [expr {$nt + 2.6 + ($gate_count - 1) * $pitch}]
 set ptap_y [expr {$nt - $row_height - 1.05}]
 set ntap_y [expr {$pb + $row_height + 1.05}]
-set n_last [expr {$nt - $row_height - 2.0 - ([llength [dict get $channels n]] - 1) * 0.6}]
-set p_last [expr {$pb + $row_height + 2.0 + ([llength [dict get $channels p]] - 1) * 0.6}]
+set n_last [expr {$nt - $row_height - 2.0 - ([llength [dict get $channels n]] - 1) * $pitch}]
+set p_last [expr {$pb + $row_height + 2.0 + ([llength [dict get $channels p]] - 1) * $pitch}]
 
 proc track_y {channel net} {
-    global channels nt pb row_height n_last
+    global channels nt pb row_height n_last pitch
     set index [lsearch -exact [dict get $channels $channel] $net]
     if {$index < 0} { error "no track for $net in channel $channel" }
     switch $channel {
-        r { return [expr {$n_last - 1.2 - $index * 0.6}] }
-        n { return [expr {$nt - $row_height - 2.0 - $index * 0.6}] }
-        gn { return [expr {$nt + 1.3 + $index * 0.6}] }
+        r { return [expr {$n_last - $pitch - $index * $pitch}] }
+        n { return [expr {$nt - $row_height - 2.0 - $index * $pitch}] }
+        gn { return [expr {$nt + 1.3 + $index * $pitch}] }
         gp {
             set offset [llength [dict get $channels gn]]
-            return [expr {$nt + 1.3 + ($offset + $index) * 0.6}]
+            return [expr {$nt + 1.3 + ($offset + $index) * $pitch}]
         }
-        p { return [expr {$pb + $row_height + 2.0 + $index * 0.6}] }
+        p { return [expr {$pb + $row_height + 2.0 + $index * $pitch}] }
     }
 }
 set r_last [track_y r [lindex [dict get $channels r] end]]
@@ -130,9 +132,18 @@ proc gate_pin {row x net} {
     reach $channel $net $x
 }
 
-# Source or drain stripe: a Metal2 drop from the stripe to its track
+# Source or drain stripe: a Metal2 drop from the stripe to its track. ST
+# leaves its NMOS upwards into the gate channel, which spares it a riser
+# across the NMOS channel, because its start-up timing hangs on its load.
 proc sd_pin {row x yc net} {
     global ptap_y ntap_y
+    if {$row eq "n" && $net eq "ST"} {
+        set ty [track_y gn $net]
+        vwire m2 $x $yc [expr {$ty + 0.15}]
+        via via2 m2 m3 $x $ty 0.2 0.2 0.05
+        reach gn $net $x
+        return
+    }
     set ty [track_y $row $net]
     if {$row eq "n"} {
         vwire m2 $x $yc [expr {$ty - 0.15}]
@@ -181,52 +192,64 @@ proc device {row x w l nf gate drain source} {
 }
 
 # Devices as name, finger width, length, fingers, gate, drain and source.
-# The NB mirror family (M4, M3, M12, M23, M35) and its cascodes sit side by side.
+# The start-up and timer devices sit at the left under their capacitors, and
+# each slow bias node (NB, VC, VCR with VCB) has its devices together, so
+# that their tracks stay short. The NB mirror family M23, M3, M12 and M4 sits
+# side by side, and M35 beyond the switches that it shares nets with.
 set nmos {
-    M4 2 2 8 NB N4 NR
-    M3 2 2 1 NB NB VSS
-    M12 2.01 2 2 NB NC VSS
-    M23 2 2 4 NB ST NS
-    M35 2 2 40 NBB NBC VSS
-    M5 2 1 2 VC N5 N4
-    M13 2 1 2 VCR N12 NC
-    M36 2 0.75 42 VCB NBD NBC
-    M10 1 4 1 VC VC VC2
-    M11 1 4 1 VC2 VC2 VSS
-    M44 1.4 1 1 VCR VCR VCR2
-    M45 0.5 2 1 VCR2 VCR2 VSS
-    M6 0.3 0.13 1 PDB VBP N5
-    M14 1 0.13 1 PDB VLCR N12
-    M24 0.5 0.13 1 PDB NS VSS
     M2 0.15 0.13 1 PD PDB VSS
-    M18 0.3 0.13 1 PD NB VSS
-    M19 0.15 0.13 1 PD VC VSS
-    M46 0.15 0.13 1 PD VCR VSS
-    M26 0.3 0.13 1 PD CT VSS
-    M20 0.15 0.13 1 ST VBP NL
-    M21 0.15 40 1 PDB NL VSS
-    M29 0.15 1 1 CT BST VSS
     M30 0.15 0.13 1 PD BST VSS
+    M29 0.15 1 1 CT BST VSS
+    M26 0.3 0.13 1 PD CT VSS
     M32 0.15 0.13 1 BST BOOSTB VSS
     M48 0.3 0.13 1 BOOSTB BOOST VSS
     M50 0.15 0.13 1 BOOST BOOSTD VSS
+    M21 0.15 40 1 PDB NL VSS
+    M20 0.15 0.13 1 ST VBP NL
+    M24 0.5 0.13 1 PDB NS VSS
+    M23 2 2 4 NB ST NS
+    M18 0.3 0.13 1 PD NB VSS
+    M3 2 2 1 NB NB VSS
+    M12 2.01 2 2 NB NC VSS
+    M4 2 2 8 NB N4 NR
     M37 1 0.13 1 BOOST NB NBB
-    M51 0.3 0.13 1 BOOSTD NBB VSS
+    M5 2 1 2 VC N5 N4
+    M6 0.3 0.13 1 PDB VBP N5
+    M13 2 1 2 VCR N12 NC
+    M14 1 0.13 1 PDB VLCR N12
+    M19 0.15 0.13 1 PD VC VSS
+    M10 1 4 1 VC VC VC2
+    M11 1 4 1 VC2 VC2 VSS
+    M46 0.15 0.13 1 PD VCR VSS
+    M44 1.4 1 1 VCR VCR VCR2
+    M45 0.5 2 1 VCR2 VCR2 VSS
     M52 1 0.13 1 BOOST VCR VCB
     M53 0.3 0.13 1 BOOSTD VCB VSS
+    M36 2 0.75 42 VCB NBD NBC
     M54 1 0.13 1 BOOST VLB NBD
     M55 1 0.13 1 BOOST VLB VLCR
     M41 4 0.13 1 BOOST VLB VLC
+    M51 0.3 0.13 1 BOOSTD NBB VSS
+    M35 2 2 40 NBB NBC VSS
 }
 
-# The bias units (M9, M7, M8, M25, M43) and the replica stack (M15 to M63,
+# The bias units (M7, M8, M25, M9, M43) and the replica stack (M15 to M63,
 # then the boost units M33) each sit side by side in one orientation.
 set pmos {
-    M9 1 1 1 VBP VC VIN
+    M1 0.15 0.13 1 PD PDB VIN
+    M27 0.3 0.13 1 PD NX VIN
+    M28 0.3 1 1 CT BST NX
+    M31 0.3 0.13 1 BST BOOSTB VIN
+    M47 0.6 0.13 1 BOOSTB BOOST VIN
+    M49 0.3 0.13 1 BOOST BOOSTD VIN
+    M22 0.3 0.13 1 PDB ST VIN
+    M25 4 1 1 VBP CT VIN
     M7 4 1 1 VBP VBP VIN
     M8 4 1 1 VBP NB VIN
-    M25 4 1 1 VBP CT VIN
+    M9 1 1 1 VBP VC VIN
     M43 1 1 1 VBP VCR VIN
+    M16 0.3 0.13 1 PDB VBP VIN
+    M17 0.3 0.13 1 PDB VLP VIN
     M15 1 0.5 8 VLP LR1 VIN
     M57 1 0.5 8 VLP LR2 LR1
     M58 1 0.5 8 VLP LR3 LR2
@@ -239,28 +262,24 @@ set pmos {
     M38 0.3 0.25 1 VLCR VLP LR
     M39 0.3 0.25 20 VLCR NUC NU
     M34 1 0.13 1 BOOSTB VLP NUC
-    M1 0.15 0.13 1 PD PDB VIN
-    M16 0.3 0.13 1 PDB VBP VIN
-    M17 0.3 0.13 1 PDB VLP VIN
-    M22 0.3 0.13 1 PDB ST VIN
     M40 0.3 0.13 1 PDB VLC VIN
-    M27 0.3 0.13 1 PD NX VIN
-    M28 0.3 1 1 CT BST NX
-    M31 0.3 0.13 1 BST BOOSTB VIN
-    M47 0.6 0.13 1 BOOSTB BOOST VIN
-    M49 0.3 0.13 1 BOOST BOOSTD VIN
     M42 4 0.13 1 BOOSTB VLC VLB
     M56 1 0.13 1 BOOSTB VLCR VLB
 }
 
-# Rows, right of the riser columns
+# Rows, right of the shield column
 set riser_x0 1.0
-set row_x0 26.0
+set row_x0 4.0
 set gap 1.0
 
+# PMOS and capacitors that start no further left than a placed device
+set above {M22 M20 M25 M3 C2 M22}
+
+set placed [dict create]
 puts "placing NMOS"
 set x $row_x0
 foreach {name w l nf gate drain source} $nmos {
+    dict set placed $name $x
     set x [expr {[device n $x $w $l $nf $gate $drain $source] + $gap}]
 }
 set n_end $x
@@ -268,6 +287,8 @@ set n_end $x
 puts "placing PMOS"
 set x $row_x0
 foreach {name w l nf gate drain source} $pmos {
+    if {[dict exists $above $name]} { set x [expr {max($x, [dict get $placed [dict get $above $name]])}] }
+    dict set placed $name $x
     set x [expr {[device p $x $w $l $nf $gate $drain $source] + $gap}]
 }
 set p_end $x
@@ -281,32 +302,40 @@ rect ntapc [expr {$row_x0 - 0.9}] [expr {$ntap_y - 0.13}] [expr {$p_end - 0.1}] 
 rect m1 [expr {$row_x0 - 0.9}] [expr {$ntap_y - 0.15}] [expr {$p_end - 0.1}] [expr {$ntap_y + 0.15}]
 rect nwell [expr {$row_x0 - 1.5}] [expr {$pb - 1.0}] [expr {$p_end + 0.5}] [expr {$ntap_y + 0.75}]
 
-# Resistor snakes, 20 um segments at a 0.98 um pitch; each has b + 1 segments
+# Resistor snakes of nx segments (b + 1 in the schematic). The sign-off takes
+# Magic's centre line less 0.46 um a bend as the model's length, and the
+# schematic's segments are 20 um at the model's 0.72 um a bend, so each drawn
+# segment is longer by 0.7 um times (nx - 1) / nx to give the same resistance.
 proc resistor {type x y nx flip} {
-    set def [devcell $type w 0.5 l 20 nx $nx snake 1 bar 0 guard 0]
+    set l [expr {round((20.0 + 0.6963 * ($nx - 1) / $nx) * 100) / 100.0}]
+    set hl [expr {$l / 2.0}]
+    set def [devcell $type w 0.5 l $l nx $nx snake 1 bar 0 guard 0]
     set half [expr {($nx - 1) * 0.49}]
     set cx [expr {$x + $half + 0.45}]
+
     # The generator leaves the poly between the last contact and the body
     # undrawn, which opens the resistor, so it is painted into the cell here.
     load $def
     if {$nx % 2 == 0} {
-        rect poly [expr {$half - 0.25}] -10.165 [expr {$half + 0.25}] -9.885
+        set contact [expr {-$hl - 0.165}]
+        rect poly [expr {$half - 0.25}] $contact [expr {$half + 0.25}] [expr {-$hl + 0.115}]
     } else {
-        rect poly [expr {$half - 0.25}] 10.2 [expr {$half + 0.25}] 10.48
+        set contact [expr {$hl + 0.48}]
+        rect poly [expr {$half - 0.25}] [expr {$hl + 0.2}] [expr {$half + 0.25}] $contact
     }
     load bias
 
     if {$nx % 2 == 0} {
         # both ends on one side: flip so that they face the channel
         if {$flip} {
-            place $def $cx [expr {$y - 10.165}] v
+            place $def $cx [expr {$y + $contact}] v
         } else {
-            place $def $cx [expr {$y + 10.165}]
+            place $def $cx [expr {$y - $contact}]
         }
         set ends [list [expr {$cx - $half}] $y [expr {$cx + $half}] $y]
     } else {
-        place $def $cx [expr {$y - 10.48}]
-        set ends [list [expr {$cx - $half}] [expr {$y - 20.96}] [expr {$cx + $half}] $y]
+        place $def $cx [expr {$y - $contact}]
+        set ends [list [expr {$cx - $half}] [expr {$y - 2 * $contact}] [expr {$cx + $half}] $y]
     }
     return [list [expr {$x + 2 * $half + 0.9}] $ends]
 }
@@ -321,23 +350,38 @@ proc resistor_pin {channel x y net} {
 
 puts "placing resistors"
 set res_y [expr {$r_last - 1.5}]
-set x $row_x0
-foreach {name type nx a b} {R1 rppd 110 NR VSS R2 rppd 180 VLP VLCR} {
-    lassign [resistor $type $x $res_y $nx 1] x ends
-    lassign $ends xa ya xb yb
-    resistor_pin r $xa $ya $a
-    resistor_pin r $xb $yb $b
-    set x [expr {$x + 3.0}]
-}
+lassign [resistor rppd $row_x0 $res_y 110 1] x ends
+lassign $ends xa ya xb yb
+resistor_pin r $xa $ya VSS
+resistor_pin r $xb $yb NR
 
 # R3 has nine segments, so its far end comes back up beside it
-lassign [resistor rppd $x $res_y 9 1] r3_end ends
+lassign [resistor rppd [expr {$x + 3.0}] $res_y 9 1] x ends
 lassign $ends xa ya xb yb
 set side_x [expr {$xa - 1.2}]
 hwire m2 $ya [expr {$side_x - 0.1}] [expr {$xa + 0.18}] 0.37
 resistor_pin r $side_x $ya VLP
 resistor_pin r $xb $yb VLB
-set res_bottom [expr {$ya - 1.0}]
+
+lassign [resistor rppd [expr {$x + 3.0}] $res_y 180 1] x ends
+lassign $ends xa ya xb yb
+resistor_pin r $xa $ya VLP
+resistor_pin r $xb $yb VLCR
+
+# Metal4 columns already drawn, as x, width and vertical extent
+set columns {}
+proc occupy {x w y1 y2} {
+    global columns
+    lappend columns [list $x $w [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+proc column_free {x w y1 y2} {
+    global columns
+    foreach column $columns {
+        lassign $column cx cw lo hi
+        if {abs($cx - $x) < ($cw + $w) / 2.0 + 1.0 && $y1 < $hi + 0.5 && $y2 > $lo - 0.5} { return 0 }
+    }
+    return 1
+}
 
 # Capacitor units in a row above the PMOS channel, bottom plates aligned
 set cap_base [expr {$p_last + 7.0}]
@@ -357,6 +401,7 @@ proc capacitor {x size plus minus} {
     set ty [track_y p $plus]
     via via3 m3 m4 $cx $ty 0.2 0.2 0.05
     vwire m4 $cx [expr {$ty - 0.15}] [expr {$top_y + 0.6}] 1.0
+    occupy $cx 1.2 $ty [expr {$top_y + 0.6}]
     reach p $plus $cx
 
     # bottom plate tab on Metal5, landing below the top plate's
@@ -367,6 +412,7 @@ proc capacitor {x size plus minus} {
     set ty [track_y p $minus]
     via via3 m3 m4 $bx $ty 0.2 0.2 0.05
     vwire m4 $bx [expr {$ty - 0.15}] [expr {$bottom_y + 0.6}] 1.0
+    occupy $bx 1.2 $ty [expr {$bottom_y + 0.6}]
     reach p $minus $bx
     return [expr {$x + $size + 1.2}]
 }
@@ -374,9 +420,10 @@ proc capacitor {x size plus minus} {
 puts "placing capacitors"
 set x $row_x0
 foreach {name size plus minus} {
-    C1 26 VLP VIN C8 26 VLP VIN C9 26 VLP VIN C10 26 VLP VIN
-    C7 26 VLC VIN C3 20 CT VSS C2 4 ST VIN
+    C3 20 CT VSS C2 4 ST VIN C1 26 VLP VIN C8 26 VLP VIN C9 26 VLP VIN
+    C10 26 VLP VIN C7 26 VLC VIN
 } {
+    if {[dict exists $above $name]} { set x [expr {max($x, [dict get $placed [dict get $above $name]])}] }
     set x [expr {[capacitor $x $size $plus $minus] + 2.0}]
 }
 
@@ -396,31 +443,83 @@ foreach {channel net} {p VIN n VSS gn PD gp VBP gp VLP p VLC} {
 set column 0
 foreach net [lsort -unique [concat {*}[dict values $channels]]] {
     set present {}
+    set ys {}
     foreach channel {r n gn gp p} {
-        if {[dict exists $spans [list $channel $net]]} { lappend present $channel }
+        if {![dict exists $spans [list $channel $net]]} continue
+        lappend present $channel
+        lappend ys [track_y $channel $net]
     }
     if {[llength $present] < 2} continue
-    set rx [expr {$riser_x0 + 0.6 + $column * 0.6}]
-    incr column
-    set ys {}
-    foreach channel $present {
-        set ty [track_y $channel $net]
-        via via3 m3 m4 $rx $ty 0.2 0.2 0.05
-        reach $channel $net $rx
-        lappend ys $ty
-    }
     set ys [lsort -real $ys]
-    vwire m4 $rx [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}] 0.3
+    set y1 [expr {[lindex $ys 0] - 0.15}]
+    set y2 [expr {[lindex $ys end] + 0.15}]
+    # the place along the rows that needs the least track, then the nearest free column
+    set best 1e9
+    foreach channel $present {
+        foreach candidate [dict get $spans [list $channel $net]] {
+            set added 0.0
+            foreach other $present {
+                lassign [dict get $spans [list $other $net]] lo hi
+                set added [expr {$added + max(0.0, $lo - $candidate) + max(0.0, $candidate - $hi)}]
+            }
+            if {$added < $best} { set best $added; set x_best $candidate }
+        }
+    }
+    set x_best [expr {max($x_best, $riser_x0 + 1.0)}]
+    for {set step 0} {1} {incr step} {
+        set rx [expr {$x_best + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.3}]
+        if {$rx >= $riser_x0 + 1.0 && [column_free $rx 0.3 $y1 $y2]} break
+    }
+    occupy $rx 0.3 $y1 $y2
+    incr column
+    foreach channel $present {
+        via via3 m3 m4 $rx [track_y $channel $net] 0.2 0.2 0.05
+        reach $channel $net $rx
+    }
+    vwire m4 $rx $y1 $y2 0.3
 }
-puts "risers: $column, last at [expr {$riser_x0 + 0.6 + ($column - 1) * 0.6}]"
-if {$riser_x0 + 0.6 + $column * 0.6 > $row_x0 - 1.5} { error "riser columns run into the rows" }
+puts "risers: $column"
 
 # Tracks
+set channel_end [dict create]
 dict for {key span} $spans {
     lassign $key channel net
     lassign $span lo hi
-    hwire m3 [track_y $channel $net] [expr {$lo - 0.15}] [expr {$hi + 0.15}]
+    # a track is at least 0.6 um long for the Metal3 area rule
+    set extra [expr {$hi - $lo < 0.3 ? 0.3 : 0.15}]
+    hwire m3 [track_y $channel $net] [expr {$lo - $extra}] [expr {$hi + $extra}]
+    if {![dict exists $channel_end $channel] || $hi > [dict get $channel_end $channel]} {
+        dict set channel_end $channel $hi
+    }
 }
+
+# Shields: a VSS line in the empty slot next to every net that swings, joined
+# by a Metal4 column at the left edge. Quiet bias nets keep no shield between
+# them, because each shield adds to their load.
+set swinging {PD PDB BST BOOST BOOSTB BOOSTD NX VLB NBB VCB}
+set shields {}
+foreach {group outward} {{n r} -1 {gn gp} 1 {p} 1} {
+    set order {}
+    set end 0.0
+    foreach channel $group {
+        foreach net [dict get $channels $channel] { lappend order [list $channel $net] }
+        set end [expr {max($end, [dict get $channel_end $channel])}]
+    }
+    foreach this $order next [lrange $order 1 end] {
+        lassign $this channel net
+        set other [lindex $next 1]
+        if {!($net in $swinging || $other in $swinging)} continue
+        set y [expr {[track_y $channel $net] + $outward * $pitch / 2.0}]
+        hwire m3 $y [expr {$riser_x0 - 0.15}] [expr {$end + 0.5}]
+        via via3 m3 m4 $riser_x0 $y 0.2 0.2 0.05
+        lappend shields $y
+    }
+}
+set ty [track_y n VSS]
+via via3 m3 m4 $riser_x0 $ty 0.2 0.2 0.05
+lappend shields $ty
+set shields [lsort -real $shields]
+vwire m4 $riser_x0 [expr {[lindex $shields 0] - 0.15}] [expr {[lindex $shields end] + 0.15}] 0.3
 
 # Port labels, in the schematic's order
 set index 0
@@ -439,7 +538,7 @@ gds write $out
 # Magic writes the resistors without EXTBlock, and rhigh without the nSD that
 # must equal its pSD, so both are added to the resistor cells of the GDS
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-exec $python - $out << {
+puts [exec $python - $out << {
 import sys
 import klayout.db as db
 layout = db.Layout()
@@ -457,6 +556,6 @@ for cell in layout.each_cell():
         cell.shapes(layout.layer(7, 0)).insert(db.Region(cell.shapes(layout.layer(14, 0))))
     print("marked", cell.name)
 layout.write(sys.argv[1])
-}
+}]
 puts "wrote $out"
 quit -noprompt
