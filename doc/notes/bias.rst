@@ -83,7 +83,7 @@ Sizes
      - rhigh 0.5 um, 120 segments of 20 um
      - about 7 Mohm between VLCR and VLC
    * - VLP and VLC decoupling
-     - cap_cmim 52 x 52 um and 26 x 26 um
+     - cap_cmim, four units of 26 x 26 um (C1, C8, C9, C10) and one of 26 x 26 um (C7)
      - 4.1 pF and 1.0 pF to VIN
    * - start-up pull and limiter
      - NMOS 0.15 / 0.13 um and 0.15 / 40 um
@@ -322,6 +322,144 @@ The wake-up misses its limit with the low sample, which is the case that the mat
 
 ``signoff sim`` cannot pick one sample of a whole-circuit bench, because ``--samples`` acts only on rows that have samples, so these runs were made as follows. The deck that ``signoff sim`` writes for the bench and corner (run.sp, with its cells.spice) was copied, its kit sections were changed to their _mismatch variants, the seed was set, and the load instance was moved after the converter, so that the bias cell is the first instance that draws mismatch, as it is in ilim.sp. ngspice draws in netlist order, so the bias then gets the same draws as in the ilim bench. The delvto of M3, M7, M8, M12 and M15 printed by both runs agreed, and the mean VLP of the whole-circuit run (507 mV at slow, 731 mV at fast) agreed within 1 mV with the ilim bench run at the same corner and seed (506 and 732 mV). The ILIM of a sample at slow and at fast is from that ilim bench run. The other blocks of the converter carry draws of the same seed too, so each run is a sample of the whole circuit. The decks were run with ngspice on one thread and measured with the bench's own post script.
 
+Layout
+------
+
+layout/bias.tcl draws the cell in Magic, and ``make build/layout/bias.gds`` (part of ``make layout``) runs it. Every device comes from the kit's Magic generators (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim), and every wire is placed by the script. The cell is checked and extracted as a listed cell of signoff/power_core.toml, which simulates Magic's extraction of it on the core bench.
+
+C1 was one 52 by 52 um MIM, but Magic's cap_cmim generator draws units of at most 30 by 30 um, so the schematic now has four units of 26 by 26 um (C1, C8, C9 and C10), with the same 2,704 um2 and 4.1 pF. The estimated wire loads C4 (20 fF on VBP), C5 (30 fF on VLP) and C6 (30 fF on VLC) were removed from the schematic. They stood for the routes to the comparators and the power stage, which lie outside this cell, so those routes carry no estimate until the top level is drawn.
+
+Floorplan
+~~~~~~~~~
+
+The cell is 332.5 by 171.4 um (56,994 um2 in the sign-off's area figure). From the bottom it holds: the resistor row (R1, R3 and R2), a channel for the resistor ends, the NMOS channel, the NMOS row, the gate channel, the PMOS row, the PMOS channel, and a row with the MIM units and R4. The NMOS hang from a common top edge and the PMOS stand on a common bottom edge, so every gate contact faces the gate channel. Each source and drain stripe drops on Metal2 to a Metal3 track of its net in the channel next to its row, each gate rises on Metal2 to its own half of the gate channel (NMOS below, PMOS above), and a Metal4 riser joins a net's tracks in different channels. A riser stands where its net needs the least track. The MIM units reach the PMOS channel on 1 um Metal4 drops, the top plate through a TopMetal1 tab and a TopVia1 landing. The substrate is tied to VSS under the NMOS row, and the one n-well is tied to VIN above the PMOS row.
+
+Tracks sit at a pitch of 1.2 um. The empty slot between two tracks holds a VSS shield wherever one of them carries a net that swings (PD, PDB, BST, NX, BOOST, BOOSTB, BOOSTD, VLB, NBB and VCB), and the shields are joined by a Metal4 column at the left edge. The quiet bias nets have no shield between them, because a shield adds to their load.
+
+Every port is labelled on its Metal3 track at the left edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Port
+     - Track
+     - Pins
+   * - VIN
+     - PMOS channel
+     - PMOS sources, n-well tie, MIM bottom plates
+   * - VSS
+     - NMOS channel
+     - NMOS sources, substrate tie, shields
+   * - PD
+     - gate channel, NMOS half
+     - power-down inverter and clamps
+   * - VBP
+     - gate channel, PMOS half
+     - bias unit gates
+   * - VLP
+     - gate channel, PMOS half
+     - replica gates
+   * - VLC
+     - PMOS channel
+     - C7, R4, the boost transmission gate
+
+Matched devices
+~~~~~~~~~~~~~~~
+
+The devices that must match sit side by side in one orientation, and the schematic has no dummies. The NB mirror family (M23, M3, M12 and M4) is one group in the NMOS row, followed by the cascodes M5 and M13. The bias units M25, M7, M8, M9 and M43 are one group in the PMOS row, above M3. The replica stack M15 and M57 to M63 is eight equal devices in a row, followed by the 20 boost units M33 and the cascodes M38 and M39. The 40-unit boost sink M35 sits at the right end of the NMOS row, away from the mirror family. Its ratio to M3 sets VLB only while the boost runs.
+
+Resistors
+~~~~~~~~~
+
+R1, R2, R3 and R4 are snakes of 0.5 um wide segments at the generator's pitch of 0.98 um, with the schematic's number of segments (b + 1). The sign-off takes Magic's centre line less 0.46 um for each bend as the model's length, so segments of 20 um would extract 3.3% low and raise I0 by as much. The segments are therefore 20.69 um long (20.62 um in R3), and the extraction gives the schematic's l of 20 um within 0.2%. Magic writes the resistors without EXTBlock (111/0), and rhigh without the nSD (7/0) that must equal its pSD, so layout/bias.tcl adds both to the resistor cells of the GDS with KLayout after Magic has written it.
+
+Checks
+~~~~~~
+
+Run ``make build/layout/bias.gds`` and then ``make extracted`` and ``signoff run signoff/power_core.toml --only drc,lvs,pex -j 1``. On the cell of this section the run gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Check
+     - Result
+   * - drc
+     - PASS, no errors in the kit's KLayout deck
+   * - lvs
+     - PASS, the extraction matches the schematic
+   * - pex
+     - PASS, 2,160 fF of wiring capacitance (bias.wiring_fF)
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias bench (benches/bias.sp) was run outside the sign-off, with ngspice on one thread and the kit's corner sections, once on the schematic netlist and once on the extraction that the pex check writes (build/signoff/power_core/netlists/bias.spice), and measured with measure/bias.py. The schematic run uses the schematic of this version, without C4 to C6, so its figures differ slightly from those in Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - Slow, schematic
+     - Slow, drawn
+     - Typical, schematic
+     - Typical, drawn
+     - Fast, schematic
+     - Fast, drawn
+   * - startup_us (limit 4 us)
+     - 3.27
+     - 4.22
+     - 2.01
+     - 2.52
+     - 2.05
+     - 3.10
+   * - ramp_startup_us
+     - 3.44
+     - 4.44
+     - 1.71
+     - 1.88
+     - 3.05
+     - 1.59
+   * - itail_na
+     - 327.3
+     - 327.4
+     - 402.2
+     - 402.2
+     - 501.2
+     - 501.1
+   * - ilim_ua
+     - 12.25
+     - 12.14
+     - 15.07
+     - 15.09
+     - 18.35
+     - 18.36
+   * - vlp_mv
+     - 500.2
+     - 500.3
+     - 661.7
+     - 661.6
+     - 941.5
+     - 941.5
+   * - vlc_mv
+     - 330.4
+     - 335.7
+     - 471.2
+     - 470.5
+     - 731.7
+     - 731.6
+   * - pd_na
+     - 0.011
+     - 0.011
+     - 0.18
+     - 0.18
+     - 7.2
+     - 7.1
+
+The levels and currents of the drawn cell agree with the schematic within 1% (VLC within 6 mV at slow, where it still relaxes at 20 us). Start-up is slower, and at slow it misses the 4 us limit. With every wiring capacitor taken out of the extraction, startup_us at fast is 1.88 us, and with only the 15 fF on ST taken out it is 2.08 us. The start-up therefore hangs on the load of ST, which sets how long the start-up pull runs and how far the bias current overshoots, and the boost sink mirrors that overshoot into VLB and VLC. The bias_start_up row is judged on the schematic as long as signoff/sc_converter.toml has no layout for the bias cell, and it is left open for the drawn cell.
+
 Design failures
 ---------------
 
@@ -369,3 +507,18 @@ Start-up beyond 4 us with a larger multiplier
 
 Wake-up of 35.8 us at slow with a low ILIM sample
    The sample of seed 3 has ILIM 19% below nominal at slow, so ION at 2/3 falls in proportion to about 15 uA against the 18 uA that the wake-up budget needs, and Vout settles after 35.8 us. It stays open until the matching row is met.
+
+Resistors open at their last contact
+   Magic's snake generator leaves the poly between the last contact and the body undrawn, so LVS found no rppd or rhigh in the layout, and the KLayout deck reported the last head (Rppd.a, Rppd.b, Rppd.c, Rhi.d). layout/bias.tcl paints that piece of poly into each resistor cell before placing it.
+
+Metal1 spacing at the long narrow gates
+   M21 (0.15 / 40 um) and M29 (0.15 / 1 um) got a joined gate contact along the whole gate, 0.12 um from the stripes' contacts (M1.b). These two are drawn with a separate gate contact at half the gate length.
+
+Resistors 3.3% low in the extraction
+   Magic's centre line counts 0.48 um for each bend, and the sign-off turns that into the model's length, so segments of 20 um extracted as 19.31 um and raised ILIM and the tail current by 3.5%. The segments are now 20.69 um long (see Resistors).
+
+Timer and boost upset by the tracks
+   In the first drawing every track ran at a pitch of 0.6 um to risers at the left edge, so BST coupled 116 fF into CT, BOOST 42 fF into VLC and VLB 64 fF into VLC. On the bias bench at typical VLP slewed about 1 us late and VLC was 35 mV off its final value at 20 us. The tracks now sit at 1.2 um with shields next to the swinging nets, the risers stand beside their pins, and the coupling from a swinging net into CT, ST, NB or VCR is at most 4.4 fF. VLC and VLCR keep 18 fF and 15 fF to VLB, which the boost joins to them through transmission gates.
+
+Start-up slowed by the wiring load
+   With shields on both sides of every track, the nets with the weakest drive carried several times their device load: ST 174 fF against the 24 fF of C2 that arms it on a supply ramp, and VCR and VCB 129 fF together, which slowed the rise of the boost cascode gate by a third at slow. At typical VLC was still moving at 20 us. The start-up and timer devices now sit under C2 and C3, the devices of each slow bias node sit together, the drains of M23 reach ST in the gate channel, and quiet bias nets have no shields. ST, VCR and VCB now carry 15, 25 and 34 fF. Start-up at slow is still 4.2 us against 4 us (see Extracted against schematic), which is open.
