@@ -390,7 +390,7 @@ Run ``make build/layout/bias.gds`` and then ``make extracted`` and ``signoff run
    * - lvs
      - PASS, the extraction matches the schematic
    * - pex
-     - PASS, 2,160 fF of wiring capacitance (bias.wiring_fF)
+     - PASS, 2,185 fF of wiring capacitance (bias.wiring_fF)
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -410,18 +410,18 @@ The bias bench (benches/bias.sp) was run outside the sign-off, with ngspice on o
      - Fast, drawn
    * - startup_us (limit 4 us)
      - 3.27
-     - 4.22
+     - 4.18
      - 2.01
-     - 2.52
+     - 2.56
      - 2.05
-     - 3.10
+     - 3.08
    * - ramp_startup_us
      - 3.44
-     - 4.44
+     - 4.17
      - 1.71
-     - 1.88
+     - 1.74
      - 3.05
-     - 1.59
+     - 1.58
    * - itail_na
      - 327.3
      - 327.4
@@ -431,7 +431,7 @@ The bias bench (benches/bias.sp) was run outside the sign-off, with ngspice on o
      - 501.1
    * - ilim_ua
      - 12.25
-     - 12.14
+     - 12.16
      - 15.07
      - 15.09
      - 18.35
@@ -445,7 +445,7 @@ The bias bench (benches/bias.sp) was run outside the sign-off, with ngspice on o
      - 941.5
    * - vlc_mv
      - 330.4
-     - 335.7
+     - 335.1
      - 471.2
      - 470.5
      - 731.7
@@ -458,7 +458,7 @@ The bias bench (benches/bias.sp) was run outside the sign-off, with ngspice on o
      - 7.2
      - 7.1
 
-The levels and currents of the drawn cell agree with the schematic within 1% (VLC within 6 mV at slow, where it still relaxes at 20 us). Start-up is slower, and at slow it misses the 4 us limit. With every wiring capacitor taken out of the extraction, startup_us at fast is 1.88 us, and with only the 15 fF on ST taken out it is 2.08 us. The start-up therefore hangs on the load of ST, which sets how long the start-up pull runs and how far the bias current overshoots, and the boost sink mirrors that overshoot into VLB and VLC. The bias_start_up row is judged on the schematic as long as signoff/sc_converter.toml has no layout for the bias cell, and it is left open for the drawn cell.
+The levels and currents of the drawn cell agree with the schematic within 1% (VLC within 6 mV at slow, where it still relaxes at 20 us). Start-up is slower, and at slow it misses the 4 us limit. With every wiring capacitor taken out of the extraction, startup_us is 3.29 us at slow and 1.88 us at fast, so the difference is the wiring load. At fast, taking out only the 13 fF on ST gives 1.94 us. At slow, taking out only the 50 fF on VCR and VCB gives 3.49 us, because VCR charges the gate of the boost cascode M36 with I0 / 4 and the boost sink is starved until it has. At fast, the start-up hangs on the load of ST, which sets how long the start-up pull runs and how far the bias current overshoots, and the boost sink mirrors that overshoot into VLB and VLC. The bias_start_up row is judged on the schematic as long as signoff/sc_converter.toml has no layout for the bias cell, and it is left open for the drawn cell.
 
 Design failures
 ---------------
@@ -521,4 +521,4 @@ Timer and boost upset by the tracks
    In the first drawing every track ran at a pitch of 0.6 um to risers at the left edge, so BST coupled 116 fF into CT, BOOST 42 fF into VLC and VLB 64 fF into VLC. On the bias bench at typical VLP slewed about 1 us late and VLC was 35 mV off its final value at 20 us. The tracks now sit at 1.2 um with shields next to the swinging nets, the risers stand beside their pins, and the coupling from a swinging net into CT, ST, NB or VCR is at most 4.4 fF. VLC and VLCR keep 18 fF and 15 fF to VLB, which the boost joins to them through transmission gates.
 
 Start-up slowed by the wiring load
-   With shields on both sides of every track, the nets with the weakest drive carried several times their device load: ST 174 fF against the 24 fF of C2 that arms it on a supply ramp, and VCR and VCB 129 fF together, which slowed the rise of the boost cascode gate by a third at slow. At typical VLC was still moving at 20 us. The start-up and timer devices now sit under C2 and C3, the devices of each slow bias node sit together, the drains of M23 reach ST in the gate channel, and quiet bias nets have no shields. ST, VCR and VCB now carry 15, 25 and 34 fF. Start-up at slow is still 4.2 us against 4 us (see Extracted against schematic), which is open.
+   With shields on both sides of every track, the nets with the weakest drive carried several times their device load: ST 174 fF against the 24 fF of C2 that arms it on a supply ramp, and VCR and VCB 129 fF together, which slowed the rise of the boost cascode gate by a third at slow. At typical VLC was still moving at 20 us. The start-up and timer devices now sit under C2 and C3, the devices of each slow bias node sit together, the drains of M23 reach ST in the gate channel, and quiet bias nets have no shields. ST, VCR and VCB now carry 13, 22 and 28 fF. Start-up at slow is still 4.2 us against 4 us (see Extracted against schematic), which is open.
