@@ -4,6 +4,11 @@
 
 * bias and comparators
 xbias VIN VSS PD vbp vlp vlc bias
+
+* routes from the bias to the comparators and the power stage, estimated until the top level is drawn
+xroute_vbp vbp VSS cparasitic C=20f
+xroute_vlp vlp VSS cparasitic C=30f
+xroute_vlc vlc VSS cparasitic C=30f
 xcmp_main VIN VSS vbp active VREF VOUT cmp comparator
 
 * ratio check

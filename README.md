@@ -116,14 +116,14 @@ On slow silicon at 0 C the stage cannot hold Vref above about 470 mV with VIN at
 
 A step-down decision is kept until the stage next runs, so a fall of VIN after the check at no load can take VOUT to 433.5 mV at Vref 500 mV and typical when the load returns (design review R11).
 
-The IP holds about 403,000 µm² of MIM capacitor (the 400 pF output capacitor, the flying capacitors and the bias), 2.3 times the 174,800 µm² per chip that the PDK's recommended rule MIM.gR allows. Plan the chip's MIM budget for it, or check with that rule turned off.
+The IP holds about 403,000 µm² of MIM capacitor (the 400 pF output capacitor, the flying capacitors and the bias), 2.3 times the 174,800 µm² per chip that the PDK's recommended rule MIM.gR allows. Plan the chip's MIM budget for it.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells: bias, comparator, ladder, nonoverlap, power_core |
-| layout | the Magic script that draws power_core, the finger folding of its extraction, and the plot |
+| layout | the Magic scripts that draw power_core, bias and nonoverlap, the finger folding of the core's extraction, and the plot |
 | spice | the hand-written top level, sc_converter |
 | rtl | the controller and its cosimulation wrapper |
 | benches | ngspice testbenches, and their includes for the controller, the load and the sources |
