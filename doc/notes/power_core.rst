@@ -279,7 +279,7 @@ These figures come from ``signoff sim signoff/sc_converter.toml core`` at each c
      - 24.48
      - 29.02
 
-The narrowest rows are ION at 2/3 and slow, 0.8% over its floor, and ION at 1/2 and 1.2 V at fast, 2.6% under its ceiling. The core's own configuration, signoff/power_core.toml, runs the same bench with the drawn bias and nonoverlap extracted as well. At fast it gave 36.93 uA at 1/2 and the corner's Vin, 39.08 uA at 1/2 and 1.2 V and 28.19 uA at 2/3 (``signoff sim signoff/power_core.toml core --corner fast``). The drawn nonoverlap's longer dead time takes about 1% from ION at 1.0 V there (30.61 against 32.37 uA).
+The narrowest rows are ION at 2/3 and slow, 0.8% over its floor, and ION at 1/2 and 1.2 V at fast, 2.6% under its ceiling. The core's own configuration, signoff/power_core.toml, runs the same bench with the drawn bias and nonoverlap extracted as well. At fast it gave 36.93 uA at 1/2 and the corner's Vin, 39.08 uA at 1/2 and 1.2 V and 28.19 uA at 2/3 (``signoff sim signoff/power_core.toml core --corner fast``). ION at 1/2 and 1.0 V read 30.61 uA there, against 32.37 uA with the schematic bias and nonoverlap, and the cause of that 5% was not traced.
 
 Design failures
 ---------------
