@@ -1,5 +1,7 @@
 """Bias start-up figures."""
 
+import sys
+
 from measure import wave
 
 TAIL_TOLERANCE = 0.10
@@ -20,6 +22,10 @@ def crossing(times, values, level, rising, start=0.0):
     raise wave.WaveError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
 
 
+class NotSettled(wave.WaveError):
+    """A start-up that has not ended by the end of the run."""
+
+
 def final_value(times, values, tolerance, label):
     """Last sample, after checking that the run ends flat within a quarter of the band."""
     final = values[-1]
@@ -28,7 +34,7 @@ def final_value(times, values, tolerance, label):
         raise wave.WaveError(f"{label}: run too short to judge the final value")
     for time, value in zip(times, values):
         if time >= end - FLAT_WINDOW and abs(value - final) > tolerance / 4:
-            raise wave.WaveError(f"{label}: still moving at {time * 1e6:.3f} us, not settled by the end")
+            raise NotSettled(f"{label}: still moving at {time * 1e6:.3f} us, not settled by the end")
     return final
 
 
@@ -54,12 +60,27 @@ def start_up(times, tail, vlp, vlc, start):
     """Latest of the tail (10% of final), VLP and VLC (10 mV each) settling times after start."""
     tail_final = final_value(times, tail, TAIL_TOLERANCE * abs(tail[-1]), "tail current")
     if abs(tail_final) < 1e-12:
-        raise wave.WaveError("tail current is zero at the end, bias never started")
+        raise NotSettled("tail current is zero at the end, bias never started")
     settled = [settle_time(times, tail, tail_final, TAIL_TOLERANCE * abs(tail_final), start)]
     for values, label in ((vlp, "VLP"), (vlc, "VLC")):
         final = final_value(times, values, LEVEL_TOLERANCE, label)
         settled.append(settle_time(times, values, final, LEVEL_TOLERANCE, start))
     return max(settled)
+
+
+def start_up_or_bound(times, tail, vlp, vlc, start, name):
+    """Start-up time, or the run's length after start where the bias has not settled by the end.
+
+    The length is a lower bound of the start-up time, so a bias that never
+    starts reads above every limit shorter than the run, instead of giving no figure.
+    """
+    try:
+        return start_up(times, tail, vlp, vlc, start)
+    except NotSettled as error:
+        bound = times[-1] - start
+        print(f"{name}: {error}; printed as the run's length after the start, {bound * 1e6:.3f} us, "
+              "a lower bound", file=sys.stderr)
+        return bound
 
 
 def measure():
@@ -74,10 +95,10 @@ def measure():
     ramp_done = crossing(times, ramp, 0.9 * ramp[-1], rising=True)
 
     # time both start-ups
-    release_time = start_up(times, wave.column(waves, "i(vtail)"), wave.column(waves, "v(vlp)"),
-                            wave.column(waves, "v(vlc)"), release)
-    ramp_time = start_up(times, wave.column(waves, "i(vtailr)"), wave.column(waves, "v(vlpr)"),
-                         wave.column(waves, "v(vlcr)"), ramp_done)
+    release_time = start_up_or_bound(times, wave.column(waves, "i(vtail)"), wave.column(waves, "v(vlp)"),
+                                     wave.column(waves, "v(vlc)"), release, "startup_us")
+    ramp_time = start_up_or_bound(times, wave.column(waves, "i(vtailr)"), wave.column(waves, "v(vlpr)"),
+                                  wave.column(waves, "v(vlcr)"), ramp_done, "ramp_startup_us")
     wave.emit("startup_us", release_time * 1e6)
     wave.emit("ramp_startup_us", ramp_time * 1e6)
 

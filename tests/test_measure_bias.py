@@ -163,13 +163,6 @@ class BadInput(unittest.TestCase):
             with self.assertRaises(wave.WaveError):
                 run(folder)
 
-    def test_vlc_still_moving(self):
-        """a VLC still moving at the end of the run fails"""
-        with tempfile.TemporaryDirectory() as folder:
-            write(folder, waves(tail_tau=0.3e-6, vlp_tau=0.3e-6, vlc_tau=5e-6))
-            with self.assertRaises(wave.WaveError):
-                run(folder)
-
     def test_no_release(self):
         """a run in which PD never falls fails"""
         with tempfile.TemporaryDirectory() as folder:
@@ -177,12 +170,45 @@ class BadInput(unittest.TestCase):
             with self.assertRaises(wave.WaveError):
                 run(folder)
 
-    def test_still_moving(self):
-        """a VLP still moving at the end of the run fails"""
+
+
+class NotStarted(unittest.TestCase):
+
+    def check_bound(self, rows):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, waves(tail_tau=0.3e-6, vlp_tau=5e-6))
-            with self.assertRaises(wave.WaveError):
-                run(folder)
+            write(folder, rows)
+            figures = run(folder)
+        expected = (STOP - RELEASE) * 1e6
+        print(f"\n  startup_us {figures['startup_us']:.4f}, expected the bound {expected:.4f}")
+        self.assertAlmostEqual(figures["startup_us"], expected, delta=0.01)
+        return figures
+
+    def test_vlp_still_moving(self):
+        """a VLP still moving at the end of the run reads as the run's length after the release"""
+        figures = self.check_bound(waves(tail_tau=0.3e-6, vlp_tau=5e-6))
+        self.assertLess(figures["ramp_startup_us"], 2.0)
+
+    def test_vlc_still_moving(self):
+        """a VLC still moving at the end of the run reads as the run's length after the release"""
+        self.check_bound(waves(tail_tau=0.3e-6, vlp_tau=0.3e-6, vlc_tau=5e-6))
+
+    def test_never_started(self):
+        """a tail current that stays at zero reads as the run's length after the release"""
+        rows = waves(tail_tau=0.3e-6, vlp_tau=0.3e-6)
+        for row in rows:
+            row[9] = 0.0
+        self.check_bound(rows)
+
+    def test_ramp_still_moving(self):
+        """a ramp start-up still moving at the end reads as the run's length after the ramp"""
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, waves(tail_tau=0.3e-6, vlp_tau=0.3e-6, ramp_vlp_tau=5e-6))
+            figures = run(folder)
+        ramp_done = 1e-6 + 0.9 * 2e-6
+        expected = (STOP - ramp_done) * 1e6
+        print(f"\n  ramp_startup_us {figures['ramp_startup_us']:.4f}, expected the bound {expected:.4f}")
+        self.assertAlmostEqual(figures["ramp_startup_us"], expected, delta=0.01)
+        self.assertLess(figures["startup_us"], 2.0)
 
 
 if __name__ == "__main__":
