@@ -8,6 +8,8 @@ TAIL_TOLERANCE = 0.10
 LEVEL_TOLERANCE = 0.010
 FLAT_WINDOW = 2e-6
 PD_MARGIN = 0.1e-6
+# a tenth of the comparator tail at typical (eight bias units of 50 nA); below it the bias has not started
+STARTED_TAIL = 40e-9
 
 
 def crossing(times, values, level, rising, start=0.0):
@@ -59,8 +61,8 @@ def settle_time(times, values, final, tolerance, start):
 def start_up(times, tail, vlp, vlc, start):
     """Latest of the tail (10% of final), VLP and VLC (10 mV each) settling times after start."""
     tail_final = final_value(times, tail, TAIL_TOLERANCE * abs(tail[-1]), "tail current")
-    if abs(tail_final) < 1e-12:
-        raise NotSettled("tail current is zero at the end, bias never started")
+    if abs(tail_final) < STARTED_TAIL:
+        raise NotSettled(f"tail current {tail_final * 1e9:.3g} nA at the end, bias never started")
     settled = [settle_time(times, tail, tail_final, TAIL_TOLERANCE * abs(tail_final), start)]
     for values, label in ((vlp, "VLP"), (vlc, "VLC")):
         final = final_value(times, values, LEVEL_TOLERANCE, label)

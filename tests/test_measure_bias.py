@@ -199,6 +199,13 @@ class NotStarted(unittest.TestCase):
             row[9] = 0.0
         self.check_bound(rows)
 
+    def test_leakage_only(self):
+        """a tail current flat at 13 pA of leakage reads as the run's length after the release"""
+        rows = waves(tail_tau=0.3e-6, vlp_tau=0.3e-6)
+        for row in rows:
+            row[9] = 13e-12
+        self.check_bound(rows)
+
     def test_ramp_still_moving(self):
         """a ramp start-up still moving at the end reads as the run's length after the ramp"""
         with tempfile.TemporaryDirectory() as folder:
