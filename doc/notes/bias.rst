@@ -110,7 +110,7 @@ Sizes
 Results
 -------
 
-These figures come from benches/bias.sp on the schematic with the stacked replica, run with ``signoff sim signoff/sc_converter.toml bias --corner typical,slow,fast``. The bench loads VBP with two comparator tails (one probed), and VLP and VLC with the two limiters of the power stage, each 150 limiter units and 150 cascode units, whose drains sit at 0.6 VIN. startup_us counts from PD crossing VIN/2 until the probed tail current stays within 10% of its final value and VLP and VLC within 10 mV of their own. ramp_startup_us counts from a 2 us supply ramp reaching 90% of VIN, with PD low.
+These figures come from benches/bias.sp on the schematic with the stacked replica, run with ``signoff sim signoff/sc_converter.toml bias --corner typical,slow,fast``. The bench loads VBP with two comparator tails (one probed), and VLP and VLC with the two limiters of the power stage, each 150 limiter units and 150 cascode units, whose drains sit at 0.6 VIN. startup_us counts from PD crossing VIN/2 until the probed tail current stays within 10% of its final value and VLP and VLC within 10 mV of their own. ramp_startup_us counts from a 2 us supply ramp reaching 90% of VIN, with PD low. A bias that has not settled by the end of the run, or whose tail current ends under 40 nA (a tenth of its typical value), has not started within the run, and measure/bias.py then prints the run's length after the start as its figure, which is a lower bound and above the 4 us limit.
 
 .. list-table::
    :header-rows: 1
