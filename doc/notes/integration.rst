@@ -152,3 +152,5 @@ Whole-circuit benches with the sign-off settings, before (trtol 1) and after (xt
    * - iq, typical
      - 0.75722 uA
      - 490, 0.75714 uA
+
+The whole ``make test`` of commit d1b5d01, in a clean clone on an otherwise idle 8-core machine, took 34.6 minutes of wall time and 169.5 CPU minutes, counted by the shell of .ci/run over its children. That is above the 150 CPU minutes aimed at. The whole-circuit benches now simulate the extracted core, 6 to 9 CPU minutes each, and signoff/power_core.toml runs the power stage bench at three corners with the drawn bias and nonoverlap extracted finger by finger, about 8 minutes each.

@@ -20,44 +20,47 @@ A power stage of nine switches and two 100 pF flying capacitors moves charge int
 
 ## Results
 
-Every figure below is from the schematic: the leaf cells as netlisted from xschem, with estimated wire loads, and no layout extracted. The table is the spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit 5ac92b0, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. The rows after the stretch rows are the project's own: the power stage alone, and two mode changes at Vin 1.2 V. The model, the controller's logic bench, its reset test and the flow are not built yet, so their rows are not measured and stand in signoff/pending.
+The table below is the spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit d1b5d01, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. The whole-circuit benches and the power stage bench simulate the drawn power stage as Magic extracts it, with capacitance only, and every other block from its xschem schematic. signoff prints "met on the schematic" for every row of this configuration, because some blocks in each bench are schematics, and the Netlist column says which. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, and two mode changes at Vin 1.2 V. The model, the controller's logic bench, its reset test and the flow are not built yet, so their rows are not measured and stand in signoff/pending, with the ILIM mismatch row, which is missed.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: highest Vout | at most 0.43 | 0.4157 | V | typical vdd=1.0 | 0.40925 | 0.4157 | met on the schematic |
-| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: lowest Vout | at least 0.37 | 0.3792 | V | fast vdd=1.0 | 0.3792 | 0.38239 | met on the schematic |
-| Load step at the typical corner: highest Vout | at most 0.43 | 0.4157 | V | typical vdd=1.0 | 0.4157 | 0.4157 | met on the schematic |
-| Load step at the typical corner: lowest Vout | at least 0.37 | 0.38053 | V | typical vdd=1.0 | 0.38053 | 0.38053 | met on the schematic |
-| Line step 1.2, 0.9, 1.2 V at 6 uA: highest Vout | at most 0.44 | 0.42199 | V | typical | 0.40856 | 0.42199 | met on the schematic |
-| Line step 1.2, 0.9, 1.2 V at 6 uA: lowest Vout | at least 0.365 | 0.37811 | V | typical | 0.37811 | 0.38394 | met on the schematic |
-| Efficiency at Vin 1.0 V, Vout 400 mV, 6 uA, every transistor block counted | at least 50 | 53.591 | % | fast vdd=1.0 | 53.591 | 59.611 | met on the schematic |
-| From power-down release, Vout from 0 V, 9 uA: time after which Vout stays within 370 to 430 mV | at most 30 | 22.733 | us | slow | 13.023 | 22.733 | met on the schematic |
-| Input current in power-down, ladder off | at most 500 | 109.1 | nA | fast vdd=1.2 | 109.1 | 109.1 | met on the schematic |
-| Input current in regulation at no load | at most 1.2 | 0.75722 | uA | typical vdd=1.0 | 0.75722 | 0.75722 | met on the schematic |
-| Comparator trip-point offset, untrimmed, fixed-seed mismatch at Vin 1.0 V | at most 3 | 2.0703 | mV | typical vdd=1.0, sigma of 40 samples | 2.0703 | 2.0703 | met on the schematic |
-| Comparator delay, input stepped 20 mV beyond each trip point | at most 96 | 85.335 | ns | slow | 41.859 | 85.335 | met on the schematic |
-| Bias start-up: from power-down release until the comparator tail current is within 10% of its final value and VLP within 10 mV of its own | at most 4 | 3.2466 | us | slow | 2.2224 | 3.2466 | met on the schematic |
-| Mean Vout of the real-number model against the transistors on the load-step bench | at most 5 |  | mV |  |  |  | not measured |
-| Self-checking controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Controller after the stock OpenROAD flow: worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Controller after the stock OpenROAD flow: worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Controller after the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Efficiency at the typical corner, stretch | at least 65 | 58.344 | % | typical vdd=1.0 | 58.344 | 58.344 | missed on the schematic (stretch) |
-| Vout ripple peak to peak at Vin 1.0 V and 6 uA, stretch | at most 30 | 34.605 | mV | typical vdd=1.0 | 27.708 | 34.605 | missed on the schematic (stretch) |
-| Comparator hysteresis, about 15 mV | at least 10, at most 20 | 16.987 | mV | typical | 14.003 | 16.987 | met on the schematic (stretch) |
-| Model only: largest distance of Vout from Vref on the load-step stimulus at Vref 350 mV | at most 30 |  | mV |  |  |  | not measured (stretch) |
-| Model only: largest distance of Vout from Vref on the load-step stimulus at Vref 500 mV | at most 30 |  | mV |  |  |  | not measured (stretch) |
-| Power stage alone: ION at 1/2 and the corner's Vin, at most 40 uA so the overshoot leaves room for offset | at most 40 | 37.366 | uA | fast | 19.713 | 37.366 | met on the schematic |
-| Power stage alone: ION at 2/3 and the corner's Vin | at most 40 | 28.679 | uA | fast | 18.242 | 28.679 | met on the schematic |
-| Power stage alone: ION at 1/2 and Vin 1.2 V | at most 40 | 39.321 | uA | fast | 27.876 | 39.321 | met on the schematic |
-| Power stage alone: ION at 2/3 and Vin 1.2 V, where an NMOS beside the limiter would bypass it | at most 40 | 29.211 | uA | fast | 20.104 | 29.211 | met on the schematic |
-| Power stage alone: ION at 2/3 and the corner's Vin, at least 18 uA for the wake-up with 9 uA in 30 us | at least 18 | 18.242 | uA | slow | 18.242 | 28.679 | met on the schematic |
-| Power stage alone: ION at 1/2 and Vin 1.0 V, at least 12 uA so the idle window returns the stage to 1/2 at 6 uA | at least 12 | 25.829 | uA | slow | 25.829 | 32.696 | met on the schematic |
-| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: lowest Vout | at least 0.37 | 0.37962 | V | typical vdd=1.2 | 0.37962 | 0.37962 | met on the schematic |
-| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: highest Vout | at most 0.43 | 0.41417 | V | typical vdd=1.2 | 0.41417 | 0.41417 | met on the schematic |
-| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: lowest Vout, band Vref - 30 mV | at least 0.32 | 0.33068 | V | typical vdd=1.2 | 0.33068 | 0.33068 | met on the schematic |
-| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: highest Vout, band Vref + 30 mV | at most 0.38 | 0.3585 | V | typical vdd=1.2 | 0.3585 | 0.3585 | met on the schematic |
+The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors, an LVS match and extraction for power_core, bias and nonoverlap, its row ION at 1/2 (at most 40 µA) on extracted cells only, and its layout fault. The converter's configuration gave SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: highest Vout | at most 0.43 | 0.415 | V | typical vdd=1.0 | 0.40794 | 0.415 | met on the schematic | extracted core, other blocks schematic |
+| Load step 0, 6, 9, 6 uA for 15 us each, Vref 400 mV, Vin 1.0 V: lowest Vout | at least 0.37 | 0.37927 | V | fast vdd=1.0 | 0.37927 | 0.38275 | met on the schematic | extracted core, other blocks schematic |
+| Load step at the typical corner: highest Vout | at most 0.43 | 0.415 | V | typical vdd=1.0 | 0.415 | 0.415 | met on the schematic | extracted core, other blocks schematic |
+| Load step at the typical corner: lowest Vout | at least 0.37 | 0.38107 | V | typical vdd=1.0 | 0.38107 | 0.38107 | met on the schematic | extracted core, other blocks schematic |
+| Line step 1.2, 0.9, 1.2 V at 6 uA: highest Vout | at most 0.44 | 0.41208 | V | typical | 0.40954 | 0.41208 | met on the schematic | extracted core, other blocks schematic |
+| Line step 1.2, 0.9, 1.2 V at 6 uA: lowest Vout | at least 0.365 | 0.37932 | V | fast | 0.37932 | 0.38395 | met on the schematic | extracted core, other blocks schematic |
+| Efficiency at Vin 1.0 V, Vout 400 mV, 6 uA, every transistor block counted | at least 50 | 50.877 | % | fast vdd=1.0 | 50.877 | 53.635 | met on the schematic | extracted core, other blocks schematic |
+| From power-down release, Vout from 0 V, 9 uA: time after which Vout stays within 370 to 430 mV | at most 30 | 22.812 | us | slow | 13.244 | 22.812 | met on the schematic | extracted core, other blocks schematic |
+| Input current in power-down, ladder off | at most 500 | 108.51 | nA | fast vdd=1.2 | 108.51 | 108.51 | met on the schematic | extracted core, other blocks schematic |
+| Input current in regulation at no load | at most 1.2 | 0.75998 | uA | typical vdd=1.0 | 0.75998 | 0.75998 | met on the schematic | extracted core, other blocks schematic |
+| Comparator trip-point offset, untrimmed, fixed-seed mismatch at Vin 1.0 V | at most 3 | 2.4156 | mV | typical vdd=1.0, sigma of 40 samples | 2.4156 | 2.4156 | met on the schematic | schematic |
+| Comparator delay, input stepped 20 mV beyond each trip point | at most 96 | 85.459 | ns | slow | 41.928 | 85.459 | met on the schematic | schematic |
+| Bias start-up: from power-down release until the comparator tail current is within 10% of its final value and VLP within 10 mV of its own | at most 4 | 3.2883 | us | slow | 1.5154 | 3.2883 | met on the schematic | schematic |
+| Mean Vout of the real-number model against the transistors on the load-step bench | at most 5 |  | mV |  |  |  | not measured | model or logic, not built |
+| Self-checking controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured | model or logic, not built |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | model or logic, not built |
+| Controller after the stock OpenROAD flow: worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | model or logic, not built |
+| Controller after the stock OpenROAD flow: worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | model or logic, not built |
+| Controller after the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured | model or logic, not built |
+| Efficiency at the typical corner, stretch | at least 65 | 53.635 | % | typical vdd=1.0 | 53.635 | 53.635 | missed on the schematic (stretch) | extracted core, other blocks schematic |
+| Vout ripple peak to peak at Vin 1.0 V and 6 uA, stretch | at most 30 | 33.268 | mV | typical vdd=1.0 | 24.671 | 33.268 | missed on the schematic (stretch) | extracted core, other blocks schematic |
+| Comparator hysteresis, about 15 mV | at least 10, at most 20 | 16.987 | mV | typical | 14.003 | 16.987 | met on the schematic (stretch) | schematic |
+| Model only: largest distance of Vout from Vref on the load-step stimulus at Vref 350 mV | at most 30 |  | mV |  |  |  | not measured (stretch) | model or logic, not built |
+| Model only: largest distance of Vout from Vref on the load-step stimulus at Vref 500 mV | at most 30 |  | mV |  |  |  | not measured (stretch) | model or logic, not built |
+| Power stage alone: ION at 1/2 and the corner's Vin, at most 40 uA so the overshoot leaves room for offset | at most 40 | 36.976 | uA | fast | 19.616 | 36.976 | met on the schematic | extracted core, other blocks schematic |
+| Power stage alone: ION at 2/3 and the corner's Vin | at most 40 | 28.466 | uA | fast | 18.153 | 28.466 | met on the schematic | extracted core, other blocks schematic |
+| Power stage alone: ION at 1/2 and Vin 1.2 V | at most 40 | 38.794 | uA | fast | 27.556 | 38.794 | met on the schematic | extracted core, other blocks schematic |
+| Power stage alone: ION at 2/3 and Vin 1.2 V, where an NMOS beside the limiter would bypass it | at most 40 | 28.984 | uA | fast | 20.068 | 28.984 | met on the schematic | extracted core, other blocks schematic |
+| Power stage alone: ION at 2/3 and the corner's Vin, at least 18 uA for the wake-up with 9 uA in 30 us | at least 18 | 18.153 | uA | slow | 18.153 | 28.466 | met on the schematic | extracted core, other blocks schematic |
+| Power stage alone: ION at 1/2 and Vin 1.0 V, at least 12 uA so the idle window returns the stage to 1/2 at 6 uA | at least 12 | 25.557 | uA | slow | 25.557 | 32.877 | met on the schematic | extracted core, other blocks schematic |
+| Limiter current of one power-stage limiter under fixed-seed mismatch: sigma over mean, at most 0.03 (3%) | at most 0.03 | 0.13222 |  | typical, sigma/mean of 20 samples | 0.13222 | 0.13222 | missed on the schematic | schematic |
+| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: lowest Vout | at least 0.37 | 0.37741 | V | typical vdd=1.2 | 0.37741 | 0.37741 | met on the schematic | extracted core, other blocks schematic |
+| After a 1 us power-down pulse at 2/3 and 40 us at no load, 9 uA again: highest Vout | at most 0.43 | 0.4127 | V | typical vdd=1.2 | 0.4127 | 0.4127 | met on the schematic | extracted core, other blocks schematic |
+| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: lowest Vout, band Vref - 30 mV | at least 0.32 | 0.33067 | V | typical vdd=1.2 | 0.33067 | 0.33067 | met on the schematic | extracted core, other blocks schematic |
+| Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: highest Vout, band Vref + 30 mV | at most 0.38 | 0.35849 | V | typical vdd=1.2 | 0.35849 | 0.35849 | met on the schematic | extracted core, other blocks schematic |
 
 ## Layout
 
@@ -93,7 +96,7 @@ Run the tests, which is what CI does (build everything, run the measurement test
 
     make test
 
-`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). CPU_AND_WALL
+`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 34.6 minutes of wall time and 169.5 CPU minutes (the CPU time of .ci/run's children, which includes the package installs), so a 2-core machine needs about 85 minutes. That is above the 150 CPU minutes aimed at, mainly because the benches now simulate the extracted power stage.
 
 Draw and extract the power core, and plot its layout to doc/power_core_layout.png:
 
