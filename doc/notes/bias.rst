@@ -463,6 +463,9 @@ The levels and currents of the drawn cell agree with the schematic within 1% (VL
 Design failures
 ---------------
 
+Planted start-up fault caught with no figure
+   With the start-up pull cut (tests/faults/bias_start_up_cut.patch) the bias did not start at typical or slow, and measure/bias.py raised an error instead of printing startup_us, so the sign-off's fault check found no item of bias_start_up that went from pass to fail. A tail current of 13 pA at slow had also counted as settled. A bias that has not settled by the end of the run, or whose tail ends under 40 nA, now reads as the run's length after the start, a lower bound. The planted fault then reads 18.0 us at typical and slow and 5.17 us at fast (``signoff sim`` on a patched copy, schematic).
+
 IREP 50% above its target
    The IREP sink sat at the VDS of VLP (0.65 V) and the reference diode at 0.17 V, and weak-inversion NMOS DIBL at 2 um gave 150 nA instead of 100 nA. Both the sink and M4 now have a cascode.
 
