@@ -49,16 +49,7 @@ set r_last [track_y r [lindex [dict get $channels r] end]]
 # Track extents, keyed by channel and net
 set spans [dict create]
 proc reach {channel net x} {
-    global spans
-    set key [list $channel $net]
-    if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] lo hi
-        if {$x < $lo} { set lo $x }
-        if {$x > $hi} { set hi $x }
-        dict set spans $key [list $lo $hi]
-    } else {
-        dict set spans $key [list $x $x]
-    }
+    widen_span [list $channel $net] $x
 }
 
 # Gate of a device: riser, via and a Metal2 drop to its own half of the gate channel

@@ -50,16 +50,7 @@ proc track_y {channel net} {
 # Track extents, keyed by channel, track height and net
 set spans [dict create]
 proc reach {channel net x} {
-    global spans
-    set key [list $channel [track_y $channel $net] $net]
-    if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] lo hi
-        if {$x < $lo} { set lo $x }
-        if {$x > $hi} { set hi $x }
-        dict set spans $key [list $lo $hi]
-    } else {
-        dict set spans $key [list $x $x]
-    }
+    widen_span [list $channel [track_y $channel $net] $net] $x
 }
 
 # Gate of a finger: riser, via and a Metal2 drop to its track
@@ -104,39 +95,6 @@ proc sd_pin {row x yc net} {
     reach $row $net $x
 }
 
-# One device with a gate per finger: NMOS hang from the row top, PMOS stand on the row bottom
-proc logic_dev {row x w l gates stripes} {
-    global nt pb
-    set nf [llength $gates]
-    set p [expr {$l + 0.38}]
-    set half [expr {($nf * $p + 0.3) / 2.0}]
-    set cx [expr {$x + $half}]
-    if {$row eq "n"} {
-        set def [devcell sg13_lv_nmos w $w l $l nf $nf m 1 topc 1 botc 0 conn_gates 0 viagate 0]
-        set oy [expr {$nt + 0.095 - $w / 2.0}]
-        set yc [expr {$nt - $w / 2.0}]
-    } else {
-        set def [devcell sg13_lv_pmos w $w l $l nf $nf m 1 topc 0 botc 1 conn_gates 0 viagate 0]
-        set oy [expr {$pb - 0.095 + $w / 2.0}]
-        set yc [expr {$pb + $w / 2.0}]
-    }
-    place $def $cx $oy
-    if {$w <= 0.6} {
-        # short stripes are lengthened away from the gates for the Metal1 area rule
-        set reach_y [expr {$row eq "n" ? $yc - $w / 2.0 - 0.3 : $yc + $w / 2.0 + 0.3}]
-        for {set j 0} {$j <= $nf} {incr j} {
-            vwire m1 [expr {$cx + ($j - $nf / 2.0) * $p}] $yc $reach_y 0.26
-        }
-    }
-    for {set j 0} {$j <= $nf} {incr j} {
-        sd_pin $row [expr {$cx + ($j - $nf / 2.0) * $p}] $yc [lindex $stripes $j]
-    }
-    for {set i 0} {$i < $nf} {incr i} {
-        gate_pin $row [expr {$cx + ($i + 0.5 - $nf / 2.0) * $p}] [lindex $gates $i]
-    }
-    return [expr {$x + 2 * $half}]
-}
-
 # Metal4 riser joining one net's tracks in every channel
 proc riser {x net} {
     foreach channel {n g p} {
@@ -178,8 +136,8 @@ set x $x0
 foreach {name stage} $stages {
     lassign $stage wn wp l gates nstripes pstripes
     set start $x
-    logic_dev n $x $wn $l $gates $nstripes
-    set x [logic_dev p $x $wp $l $gates $pstripes]
+    logic_dev n $x $wn $l [llength $gates] $gates $nstripes 0
+    set x [logic_dev p $x $wp $l [llength $gates] $gates $pstripes 0]
 
     # Each riser stands over the first NMOS stripe of its net, which keeps the
     # risers of one stage a finger apart and their coupling low

@@ -39,16 +39,7 @@ proc ptrack_y {net} {
 # Track extents, keyed by channel, slot and net
 set spans [dict create]
 proc reach {channel slot net x} {
-    global spans
-    set key [list $channel $slot $net]
-    if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] lo hi
-        if {$x < $lo} { set lo $x }
-        if {$x > $hi} { set hi $x }
-        dict set spans $key [list $lo $hi]
-    } else {
-        dict set spans $key [list $x $x]
-    }
+    widen_span [list $channel $slot $net] $x
 }
 
 # Local nets share one track slot in every driver
@@ -99,43 +90,6 @@ proc sd_pin {row x yc net} {
     }
     via via2 m2 m3 $x $ty 0.2 0.2 0.05
     reach $channel [slot_of $net] $net $x
-}
-
-# One logic-strip device: NMOS hang from the row top, PMOS stand on the row bottom
-proc logic_dev {row x w l nf gates stripes} {
-    global nt pb
-    set p [expr {$l + 0.38}]
-    set connect [expr {[llength $gates] == 1 ? 1 : 0}]
-    set half [expr {($nf * $p + 0.3) / 2.0}]
-    set cx [expr {$x + $half}]
-    if {$row eq "n"} {
-        set def [devcell sg13_lv_nmos w $w l $l nf $nf m 1 topc 1 botc 0 conn_gates $connect viagate 0]
-        set oy [expr {$nt + 0.095 - $w / 2.0}]
-        set yc [expr {$nt - $w / 2.0}]
-    } else {
-        set def [devcell sg13_lv_pmos w $w l $l nf $nf m 1 topc 0 botc 1 conn_gates $connect viagate 0]
-        set oy [expr {$pb - 0.095 + $w / 2.0}]
-        set yc [expr {$pb + $w / 2.0}]
-    }
-    place $def $cx $oy
-    if {$w <= 0.6} {
-        # short stripes are lengthened away from the gates for the Metal1 area rule
-        set reach_y [expr {$row eq "n" ? $yc - $w / 2.0 - 0.3 : $yc + $w / 2.0 + 0.3}]
-        for {set j 0} {$j <= $nf} {incr j} {
-            vwire m1 [expr {$cx + ($j - $nf / 2.0) * $p}] $yc $reach_y 0.26
-        }
-    }
-    for {set j 0} {$j <= $nf} {incr j} {
-        sd_pin $row [expr {$cx + ($j - $nf / 2.0) * $p}] $yc [lindex $stripes $j]
-    }
-    if {$connect} {
-        gate_pin $row [expr {$cx + (0.5 - $nf / 2.0) * $p}] [lindex $gates 0]
-    } else {
-        for {set i 0} {$i < $nf} {incr i} {
-            gate_pin $row [expr {$cx + ($i + 0.5 - $nf / 2.0) * $p}] [lindex $gates $i]
-        }
-    }
-    return [expr {$x + 2 * $half}]
 }
 
 # Metal4 riser joining one net's tracks in the listed channels
