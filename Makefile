@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout extracted plot main test unit smoke ranges crossings clean
+.PHONY: all netlists controller layout extracted plot datasheet main test unit smoke ranges crossings clean
 
 all: netlists controller layout extracted
 
@@ -73,6 +73,13 @@ build/controller/controller.so: $(CONTROLLER_SOURCES)
 		$(abspath $(CONTROLLER_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f build/controller/.so || { cat build/controller/vlnggen.log; echo "$@: vlnggen made no library"; exit 1; }
 	@mv build/controller/.so $@
+
+# Datasheet tables and curves from a finished sign-off run, outside CI
+RUN ?= build/signoff/sc_converter
+LABEL ?= signoff run in $(RUN)
+
+datasheet:
+	$(PYTHON) doc/make_datasheet.py $(RUN) --label "$(LABEL)"
 
 # Load step at the typical corner
 main: all

@@ -1,0 +1,110 @@
+# sc_converter datasheet
+
+sc_converter is a switched-capacitor step-down converter for IHP SG13G2. It takes a 0.9 to 1.2 V cell and regulates a rail of 350 to 500 mV, set by an outside reference, for a subthreshold load of up to 9 µA. At Vref 400 mV it holds VOUT within ±30 mV over the whole load and input range. It has a power-down pin and a defined wake-up, and it needs a 10.4 MHz clock.
+
+The power stage has nine switches and two 100 pF flying capacitors, and it moves charge into a 400 pF output capacitor at a ratio of 1/3, 1/2 or 2/3. A hysteretic comparator compares VOUT with VREF and gates the stage's two-phase clock directly, so the stage runs only while VOUT is low. A resistor ladder on VIN and a second comparator tell the controller which ratio can hold the output. The input switches are PMOS current limiters with static gates, so the charge of a pulse is set by the bias current and not by the supply or the process corner.
+
+## Block diagram
+
+```
+ VIN ─┬──────────────┬────────────────────────────────┬──────────────────────────┐
+      │              │                                │                          │
+ PD ─►bias ─VBP────►comparator (main) ◄─ VOUT, VREF   ladder ─TAP─► comparator (check) ◄─ VREF
+      │  └───┐       │ CMP ──────────┐                ▲ CHECK, TAPSEL            │ CHK
+      │      │       ▼               │                │                          ▼
+ CLK ─┼──────┼──► controller (SystemVerilog)  ────────┴──────────────────────────┘
+      │      │       │ PHI, RUN      │       │ EN1[A..I], EN2[A..I], DISCH
+      │      │       ▼               ▼       ▼
+      │      │    nonoverlap (gate = RUN and CMP) ─P1,P1B,P2,P2B─► power_core ─► VOUT ─┬─ COUT 400 pF
+      │      └─ VLP, VLC ───────────────────────────────────────► (limiters A, B)      └─ load 0 to 9 µA
+ VSS ─┴── common ground
+```
+
+| Block | Contents |
+|---|---|
+| bias | weak-inversion beta multiplier on an rppd resistor with a start-up branch, cascoded PMOS replica for the limiter gates VLP and VLC |
+| comparator | PMOS input pair in weak inversion with a cross-coupled load and built-in hysteresis, used twice (main and check) |
+| ladder | rhigh divider with taps at 0.45 and 0.30 of VIN, switched on only during a check |
+| nonoverlap | gating by RUN and CMP, then two non-overlapping phases P1 and P2 with their complements |
+| power_core | nine switch drivers, switches A to I with the limiters of A and B, and the flying capacitors CF1 and CF2 (drawn) |
+| controller | ratio choice, phase table, wake-up sequence and ratio changes, synthesisable SystemVerilog |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | cell, 0.9 to 1.2 V |
+| VSS | ground | |
+| VOUT | output | Vref within the band, 0 to 9 µA; pulled to ground in power-down and during the wake-up wait |
+| VREF | input | 350 to 500 mV, high impedance (the benches drive it through 10 kΩ) |
+| PD | input | power-down, high is off, 0 or VIN levels |
+| CLK | input | 10.4 MHz clock (96.15 ns period, one quarter of a switching cycle) |
+| VLOGIC | supply | the controller's standard cells, equal to VIN; not counted in the input current |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VIN | 0.9 to 1.2 V |
+| Temperature | 0 to 70 °C |
+| VREF | 350 to 500 mV |
+| Load | 0 to 9 µA, drawn by a subthreshold circuit whose current falls with VOUT |
+| CLK | 10.4 MHz, edges of about 1 ns |
+
+## Operation
+
+While PD is high every switch is open, the bias and both comparators are off, and VOUT is held at ground. When PD falls, the controller waits 48 clock periods (4.6 µs) for the bias to start, then checks the 1/3 and 1/2 taps of the ladder against VREF, 8 periods each, and starts the stage at the lowest ratio whose tap is above VREF. From VOUT at 0 V with a 9 µA load, VOUT enters the band within 30 µs and stays there.
+
+In regulation the stage runs only while VOUT is below the comparator's lower trip point, and each burst lifts VOUT above the upper trip point. The ratio steps up after four cycles in a row in which the stage ran throughout, and it steps down after a window of 128 clock periods in which it ran for at most 48, when the next lower tap passes a check. After a step down from 2/3 the flying capacitors are lifted by a staged precharge before the 1/2 set is loaded, so the step causes no dip.
+
+## Results
+
+The table is signoff's table of the sign-off run that the README names, with a column that gives the netlist behind each row. Transistor figures come from ngspice at the three corners of the specification (typical tt, 1.0 V, 27 °C; slow ss, 0.9 V, 0 °C; fast ff, 1.2 V, 70 °C), where a row sets its own VIN the corner's is replaced. In the whole-circuit benches the power stage is the drawn layout as Magic extracts it (capacitance only) and every other block is its schematic with estimated wire loads. signoff prints "met on the schematic" for every row of this configuration because some blocks are schematics; the Netlist column says which. Model figures come from the real-number model with its parameters taken from block runs at the same corner.
+
+<!-- results: generated by doc/make_datasheet.py from a sign-off run; do not edit by hand -->
+<!-- end of results -->
+
+## Curves
+
+The plots are drawn by `make datasheet` (doc/make_datasheet.py) from the waveforms of the sign-off run and from the model's records, and each names its source at its foot.
+
+![Load step at the three corners](datasheet/load_step.png)
+
+![Line step at the three corners](datasheet/line_step.png)
+
+![Wake-up at the three corners](datasheet/wake_up.png)
+
+![Efficiency against load, model](datasheet/efficiency_load.png)
+
+![Layout of the power stage](power_core_layout.png)
+
+The layout plot is drawn by `make plot` from the GDS of layout/power_core.tcl. CF1 and CF2 are the two arrays of 80 MIM units above and below the centre row of drivers and switches.
+
+## Integration
+
+Hold PD high until VIN is valid. PD is the controller's only reset, and a controller that leaves reset before VIN is up can start in any state.
+
+Keep CLK running whenever PD is low. The controller's outputs are registers, so a clock that stops leaves the stage parked in one phase. The loop still gates that phase with CMP, but no charge moves between the phases, so VOUT falls out of the band under load within a few microseconds. When the clock restarts, the controller goes on from where it stopped.
+
+The 400 pF output capacitor is part of the IP's top level, as 48 MIM units of 74.5 by 74.5 µm, each under the 5,625 µm² that rule MIM.g allows one device.
+
+The IP holds about 403,000 µm² of MIM capacitor (the output capacitor, the flying capacitors and the bias), 2.3 times the 174,800 µm² per chip that the PDK's recommended rule MIM.gR allows. Plan the chip's MIM budget for it.
+
+## Limits of use
+
+A fast fall of VIN can take VOUT below the band at the ends of the Vref range, because the stage waits four full cycles before it steps up, and until then the top plates sit above VIN in P1 and A and B conduct backwards. With VIN falling from 1.2 to 0.9 V in 1 µs, the transistor runs at typical on the schematic (`make ranges`) gave:
+
+| Vref | Load | Ratio before the drop | Lowest VOUT | Band limit |
+|---|---|---|---|---|
+| 500 mV | 6 µA | 1/2 | 436.2 mV | 470 mV |
+| 350 mV | 3 µA | 1/3 | 302.9 mV | 320 mV |
+
+At Vref 400 mV the same drop stays within the band at every corner (the line-step row).
+
+On slow silicon at 0 °C the stage cannot hold Vref above about 470 mV with VIN at 0.9 V. At Vref 500 mV it carries 6.3 µA at 2/3, so with 9 µA VOUT settles at about 482 mV, set by the switches' headroom. From 0.95 V of VIN it carries 16.5 µA at 500 mV.
+
+A step-down decision is kept until the stage next runs, so a fall of VIN after the check at no load can take VOUT to 433.5 mV at Vref 500 mV and typical when the load returns.
+
+The limiter current of A and B varies by 13% (sigma over mean, fixed-seed mismatch at typical), against 3% planned. A part whose limiter current is low wakes up more slowly: at slow with the lowest of 20 samples (19% below nominal) the wake-up took 35.8 µs on the schematic against 30 µs.
+
+No noise figure is given. ngspice's devices are silent in transient, and no .noise estimate of the clocked loop was made.
