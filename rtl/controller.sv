@@ -26,7 +26,6 @@ module controller (
         SOLO        = 3'd7
     } state_t;
 
-    // Only bit 0 of the ratio depends on the half-tap result, so one flop samples CHK
     typedef enum logic [1:0] {
         NONE       = 2'd0,
         THIRD      = 2'd1,
@@ -55,6 +54,7 @@ module controller (
     // State
     logic       release_sync;
     logic       cmp_sampled, cmp_previous;
+    logic       chk_first, chk_synced;
     state_t     state;
     ratio_t     ratio;
     logic [1:0] quarter;
@@ -146,7 +146,7 @@ module controller (
             CHECK_THIRD: begin
                 timer_next = timer + 6'd1;
                 if (timer >= 6'(CHECK_QUARTERS - 1)) begin
-                    third_next = chk;
+                    third_next = chk_synced;
                     state_next = CHECK_HALF;
                     timer_next = 6'd0;
                 end
@@ -158,7 +158,7 @@ module controller (
                     if (third_passed)
                         ratio_next = THIRD;
                     else
-                        ratio_next = ratio_t'({1'b1, !chk});
+                        ratio_next = ratio_t'({1'b1, !chk_synced});
                     lift_next  = 1'b0;
                     state_next = CHANGE_OUT;
                     timer_next = 6'd0;
@@ -197,7 +197,7 @@ module controller (
                     timer_next = timer + 6'd1;
                     if (timer >= 6'(CHECK_QUARTERS - 1)) begin
                         checking_next  = 1'b0;
-                        step_down_next = chk;
+                        step_down_next = chk_synced;
                         timer_next     = 6'd0;
                     end
                 end
@@ -303,6 +303,18 @@ module controller (
             release_sync <= 1'b1;
     end
 
+    // Take CHK through two flops, since the tap has settled for six quarters when a check reads it
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            chk_first  <= 1'b0;
+            chk_synced <= 1'b0;
+        end else begin
+            chk_first  <= chk;
+            chk_synced <= chk_first;
+        end
+    end
+
+    // CMP takes one flop only, because a second would make the counters lag the stage
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             cmp_sampled  <= 1'b0;
