@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout extracted plot main test unit smoke ranges crossings clean
+.PHONY: all netlists controller layout extracted plot main test unit smoke reset logic flow ranges crossings clean
 
 all: netlists controller layout extracted
 
@@ -85,6 +85,30 @@ unit:
 # Controller sequence through d_cosim at the typical corner
 smoke: controller
 	$(PYTHON) tests/controller_smoke.py build/smoke --corner typical
+
+# Controller benches in Icarus, which fail when the simulation does not finish
+SIM := build/sim
+MODEL_SOURCES ?= model/sc_plant.sv model/sc_model.sv
+
+reset:
+	@mkdir -p $(SIM)
+	@echo "compile the reset test"
+	@iverilog -g2012 -o $(SIM)/reset.vvp tb/controller_reset_tb.sv rtl/controller.sv
+	@vvp -n $(SIM)/reset.vvp > $(SIM)/reset.log 2>&1; status=$$?; cat $(SIM)/reset.log; \
+		test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]' $(SIM)/reset.log \
+		|| { echo "the reset test did not finish"; exit 1; }
+
+logic:
+	@mkdir -p $(SIM)
+	@echo "compile the logic bench with $(MODEL_SOURCES)"
+	@iverilog -g2012 -o $(SIM)/logic.vvp tb/logic_tb.sv $(MODEL_SOURCES) rtl/controller.sv
+	@vvp -n $(SIM)/logic.vvp > $(SIM)/logic.log 2>&1; status=$$?; cat $(SIM)/logic.log; \
+		test $$status -eq 0 && grep -q '^failures = [0-9]' $(SIM)/logic.log \
+		|| { echo "the logic bench did not finish"; exit 1; }
+
+# Controller through the stock OpenROAD flow into build/flow
+flow:
+	flow/run.sh
 
 test: all unit smoke
 	@for config in signoff/*.toml; do \
