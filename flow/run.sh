@@ -20,11 +20,10 @@ mkdir -p "$out"
 
 # Run every step up to the final report
 echo "flow: synthesis to final report in $out"
-start=$(date +%s)
 status=0
-/usr/bin/time -f "%e %U %S" -o "$out/time.txt" \
-  make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_ROOT="$root" WORK_HOME="$out" finish \
-  > "$out/flow.log" 2>&1 || status=$?
+TIMEFORMAT='%R %U %S'
+{ time make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_ROOT="$root" WORK_HOME="$out" finish \
+    > "$out/flow.log" 2>&1 || status=$?; } 2> "$out/time.txt"
 if [ "$status" -ne 0 ]; then
   tail -40 "$out/flow.log"
   echo "flow: failed with status $status"
