@@ -157,7 +157,7 @@ module logic_tb;
             if (last_ratio > 0 && ratio_of(set) > last_ratio) begin
                 step_ups_seen++;
                 if (quarter != step_due + 2)
-                    rule_error($sformatf("step up from %s to %s without four full cycles", set_name(last_set), set_name(set)));
+                    rule_error($sformatf("step up from %s to %s, not two quarters after a fourth full cycle", set_name(last_set), set_name(set)));
             end
             last_ratio = ratio_of(set);
             last_set = set;
