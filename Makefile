@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout extracted plot main test unit smoke reset logic flow ranges crossings clean
+.PHONY: all netlists controller layout extracted plot main test unit smoke reset logic flow regeneration ranges crossings clean
 
 all: netlists controller layout extracted
 
@@ -116,6 +116,14 @@ test: all unit smoke
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Regeneration of the kit's flop that samples CMP, for the synchroniser's MTBF, outside CI
+regeneration:
+	@mkdir -p build/regeneration
+	@cp $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit build/regeneration/
+	cd build/regeneration && PDK=$(KIT) ngspice -b $(abspath benches/flop_regeneration.sp) > flop_regeneration.log 2>&1 \
+		|| { tail -20 flop_regeneration.log; exit 1; }
+	@grep -E "(early|late|offset|delay) = " build/regeneration/flop_regeneration.log
 
 # Line drops at the ends of the Vref range, outside CI
 ranges: all
