@@ -57,7 +57,7 @@ Every output comes straight from a flop, so no output glitches when several stat
 Normal operation
 ----------------
 
-At every rising clock edge a flop samples CMP. A quarter counts as running when that sample was high while RUN was high, and only a running quarter advances the divider and the counters. The sample is taken one edge before it is used, so an asynchronous CMP reaches exactly one flop and every counter sees the same value. While CMP is low both phases are low, and the divider holds its phase until the stage runs again.
+At every rising clock edge a flop samples CMP. A quarter counts as running when that sample was high while RUN was high, and only a running quarter advances the divider and the counters. The sample is taken one edge before it is used, so an asynchronous CMP reaches exactly one flop and every counter sees the same value. CHK is taken through two flops (see Synchronisers). While CMP is low both phases are low, and the divider holds its phase until the stage runs again.
 
 The phase table is below. The ratios close 7, 8 and 7 switches.
 
@@ -146,6 +146,9 @@ Registers
    * - cmp_sampled, cmp_previous
      - 1, 1
      - CMP at the last two edges
+   * - chk_first, chk_synced
+     - 1, 1
+     - two-flop synchroniser of CHK
    * - state
      - 3
      - WAKE, CHECK_THIRD, CHECK_HALF, CHANGE_OUT, CHANGE_IN, REGULATE, PRECHARGE, SOLO
@@ -171,7 +174,47 @@ Registers
      - 1, 1
      - 1/3 tap result of the wake-up, precharge due after the change
 
-Every code of every register leads somewhere. The 3-bit state uses all eight codes. A ratio of NONE in a running or changing state, and any ratio but 1/2 in the precharge or the CF1-alone stage, sends the controller to the start of the wake-up. Counters compare with greater-or-equal, so no count can pass its end. Only bit 0 of the ratio depends on CHK when the wake-up choice is made, and a single flop takes CHK at the end of every other check.
+Every code of every register leads somewhere. The 3-bit state uses all eight codes. A ratio of NONE in a running or changing state, and any ratio but 1/2 in the precharge or the CF1-alone stage, sends the controller to the start of the wake-up. Counters compare with greater-or-equal, so no count can pass its end. The logic bench plants each of these combinations and checks the way back.
+
+Synchronisers
+-------------
+
+CMP and CHK come from continuous-time comparators and are asynchronous to CLK.
+
+CHK is taken through two flops (chk_first, chk_synced), and every check reads chk_synced at its last edge. That value is CHK as it was two edges earlier, so the tap and the check comparator have six quarters (577 ns) to settle after CHECK rises, against a ladder time constant of some tens of nanoseconds and a comparator delay under 96 ns. The wake-up sequence and the smoke levels are unchanged by it.
+
+CMP stays on one flop (cmp_sampled), because CMP gates the stage directly and the flop only counts, so a second flop would make the counters lag the stage by a quarter. Its metastability is covered by the time left to resolve it, which is almost the whole clock period. The mean time between failures is
+
+.. math::
+
+   \mathrm{MTBF} = \frac{e^{t_r/\tau}}{T_0 \, f_{clk} \, f_{data}}
+
+with these figures at the slow corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Figure
+     - Value
+     - Source
+   * - :math:`\tau`
+     - 0.84 ns
+     - ngspice run of the kit's sg13g2_dfrbpq_1 (the flop the flow maps cmp_sampled to) at ss, 0.9 V and 0 C, ``make regeneration``; the largest slope of clock-to-Q delay against the log of the data offset (1.58, 3.51 and 4.69 ns at 10, 1 and 0.1 ps), so an upper bound
+   * - :math:`T_0`
+     - 0.27 ns
+     - the widest setup plus hold window of pin D in the kit's slow Liberty (1.08 V, 125 C), over its slew table
+   * - :math:`t_r`
+     - 82 ns
+     - the period (96.15 ns) less the clock uncertainty and four times the slowest path from cmp_sampled at the slow Liberty corner (3.1 ns, from the routed design), to allow for 0.9 V and 0 C, and 1 ns of setup
+   * - :math:`f_{clk}`
+     - 10.4 MHz
+     - bench clock
+   * - :math:`f_{data}`
+     - 5.2 MHz
+     - an upper bound of CMP's edge rate, one edge per two quarters
+
+This gives :math:`e^{97.6}/(1.5 \cdot 10^4\,\mathrm{s^{-1}})`, about :math:`10^{38}` s, so a single flop is enough. Below 0.01 ps of offset the run stops resolving the balance point (the delay stays at 4.94 ns), which is why the slope is taken from the first decades.
 
 Simulation model
 ----------------
@@ -229,7 +272,124 @@ The smoke run simulates the kit's input and output cells as transistors around t
      - 24.6 s
      - 2.3 ns
 
-The controller has no sign-off bench yet. The self-checking logic bench, the reset test in Icarus and the OpenROAD flow are not written.
+Reset test
+----------
+
+``make reset`` compiles tb/controller_reset_tb.sv with rtl/controller.sv in Icarus and prints ``unknown_outputs = N``, the number of the 24 output bits that were ever X or Z. Every register and input starts unknown. PD is asserted and the outputs are sampled before any clock edge, then after each edge of four clock cycles with CMP and CHK still unknown. PD is then released with known inputs, and the outputs are sampled after every rising edge and in the middle of every quarter for 400 quarters, through the wake-up into regulation, with CMP in bursts and CHK passing from the 150th quarter. The command fails when the simulation does not finish. A copy of the RTL with the reset of PHI removed gave ``unknown_outputs = 1``.
+
+Logic bench
+-----------
+
+``make logic`` compiles tb/logic_tb.sv with the real-number model (model/sc_plant.sv, model/sc_model.sv) and rtl/controller.sv in Icarus, and prints each check with what it expected and what it saw, then ``failures = N``, the number of failed checks. ``make logic MODEL_SOURCES="..."`` takes the model from elsewhere. The command fails when the simulation does not finish.
+
+The bench drives CLK, PD, Vin, Vref and the load, logs every output once a quarter just before the rising edge, and judges the log. A quarter counts as running when RUN and the controller's own CMP sample (cmp_sampled) are high, as in the RTL. A reference of the step-up rule runs on every quarter of every case: it keeps its own divider and count of full cycles, and expects the step up (or, from CF1 alone, the whole 1/2 set) on the quarter after every fourth consecutive full cycle at 1/3, 1/2 or CF1 alone, and at no other time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Check
+     - Stimulus
+     - Expected
+   * - wake-up sequence
+     - PD released, Vin 1.0 V, Vref 400 mV, 6 µA
+     - ACTIVE two edges after release, DISCH 48 quarters, CHECK of the 1/3 tap 8 and of the 1/2 tap 8, RUN low 2
+   * - tap choice, three cases
+     - Vin 1.0 V and Vref 400 mV, 0.9 V and 450 mV, 1.2 V and 350 mV
+     - start at 1/2, 2/3 and 1/3
+   * - wake-up returns to 1/2
+     - as above, 600 quarters
+     - 2/3 during the ramp, then the whole 1/2 set, 1/2 at the end, Vout 370 to 430 mV over the last 100 quarters
+   * - staged precharge
+     - the step down of that wake-up
+     - old set and precharge set with RUN low, 12 running P1 and 12 running P2 quarters with A B D E only, CF1 alone, then the whole 1/2 set, RUN high throughout
+   * - regulation at 1/2
+     - as above
+     - Vout 370 to 430 mV from 20 quarters after the whole 1/2 set
+   * - PD during the wake-up wait
+     - PD asserted 20 quarters after release
+     - every output low 1 ns later, before any edge
+   * - new wake-up
+     - PD released again
+     - outputs low while PD is high, then the whole wake-up sequence and RUN
+   * - tap checks in regulation
+     - Vin 1.2 V, Vref 350 mV, 3 µA, 900 quarters
+     - CHECK with TAPSEL high at 2/3 and low at 1/2, at least 8 quarters each, none at 1/3
+   * - two steps down to 1/3
+     - as above
+     - the whole 1/2 set, then 1/3, 1/3 at the end, Vout 320 to 380 mV over the last 100 quarters
+   * - step up under load
+     - Vin 1.2 V, Vref 500 mV, 6 µA at 1/2, then Vin to 0.9 V in 1 µs
+     - 2/3 after exactly four full cycles, no error of the step-up reference
+   * - clock stopped
+     - clock held low for 10 µs in regulation at 1/2, Vin 1.0 V, 6 µA
+     - no output moves during the stop, then regulation, Vout 370 to 430 mV over the last 100 of 400 quarters
+   * - unused register combinations
+     - state and ratio planted between two edges: five states with NONE, PRECHARGE and SOLO with 1/3 or 2/3
+     - on the next edge the wake-up start (DISCH, RUN low, no switch), then DISCH 48 quarters, both tap checks and RUN low 2
+   * - switch sets
+     - whole run
+     - only the five sets of the phase table, and no change while RUN is high except precharge to CF1 alone to 1/2
+   * - step-up rule
+     - whole run
+     - no error of the reference, at least one step up
+
+The planted fault step_up_five (tests/faults/step_up_five.patch, a controller that steps up after five full cycles) makes the step-up reference fail, and with it the step up under load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model
+     - Clean RTL
+     - step_up_five
+     - CPU
+   * - the model's working files before its first commit (sc_plant.sv with md5 497221d9)
+     - 16 of 16 pass
+     - 14 of 16 pass, failures = 2
+     - 56 s
+   * - a later version of the same files (sc_plant.sv with md5 6c8d0d8f)
+     - 16 of 16 pass
+     - not run
+     - 59 s
+   * - a simplified stand-in plant used while the model was written, outside the project
+     - 16 of 16 pass
+     - 14 of 16 pass, failures = 2
+     - 1.6 s
+
+These runs were made outside the project tree, with the model files copied in. With both files in model/ the command bench ``logic`` gave ``failures = 0`` in ``signoff sim`` (stand-in plant).
+
+OpenROAD flow
+-------------
+
+``make flow`` runs flow/run.sh, which takes rtl/controller.sv through the PDK's stock ORFS ($FLOW_HOME, platform ihp-sg13g2, Yosys with read_slang) into build/flow, from an empty folder each time. flow/config.mk times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together (CORNERS), with a hold margin of 0.1 ns, a clock-tree cluster size of 8 and a buffer distance of 30 µm, the routing tracks of flow/make_tracks.tcl on the cells' grid, the layer adjustment of flow/fastroute.tcl, fillers without decap cells, and two threads. flow/controller.sdc sets the 96.15 ns clock with 0.2 ns of uncertainty, derates every cell and net by 5% early and late, and places every input and output at a fifth of the period. CMP, CHK and PD enter through synchroniser flops, so their hold checks are removed.
+
+After the flow, flow/report.tcl loads 6_final.odb, its SDC and SPEF, and the two Liberty corners in one OpenROAD session, and prints the worst setup and hold slack over both. The script then runs the PDK's KLayout deck (sg13g2_minimal) on 6_final.gds, with its global density and 800 µm window coverage rules off, because they are met by the fill of the chip that the converter is placed in. It prints ``violations``, the sum of the detailed router's DRC count, the KLayout markers, the antenna violations and the slew, capacitance and fanout violations. A failed step, a missing result file or a figure that can't be read fails the script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - setup_slack_ns
+     - 75.61 ns
+     - worst of both corners, on a path from an input (a fifth of the period of input delay)
+   * - hold_slack_ns
+     - 0.078 ns
+     - worst of both corners
+   * - violations
+     - 0
+     - router DRC 0, KLayout 0, antenna 0, slew, capacitance and fanout 0
+   * - design area
+     - 8,479 µm²
+     - 45% of the core, 59 flops
+   * - run time
+     - 148 s wall, 182 s CPU
+     - ORFS steps up to the final report, two threads, on an 8-core machine shared with other runs; the timing session and KLayout add about 10 s
+
+Note that the Liberty corners are those the PDK ships (1.08 to 1.32 V), while the controller runs from VLOGIC at 0.9 to 1.2 V. At 96 ns the period leaves more than 90 ns of setup slack at the slow corner, which covers the slower gates at 0.9 V.
 
 Design notes
 ------------
@@ -251,3 +411,15 @@ A missing library is only a message
 
 The stage went back to 2/3 after every step down at the slow corner
    At 6 µA and the slow corner CF1 alone runs about half of the time, so four full cycles came before CMP fell and the CF1-alone stage stepped the stage up to 2/3. The next idle window brought it back to 1/2 and the same happened again, so the efficiency bench never saw 1/2. Four full cycles in the CF1-alone stage now load the whole 1/2 set, and only a load that 1/2 cannot carry steps the stage up from there.
+
+The clock root drove 16 buffers
+   With a buffer distance of 100 µm, the clock tree builder put all 16 leaf buffers on the root buffer, against Liberty's fanout limit of 8, and the flow ended with one fanout violation. A distance of 30 µm inserts the intermediate levels, and the violation is gone.
+
+KLayout reported 15 density markers
+   The minimal deck's global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and 2) and its 800 µm window coverage rules each flagged the whole 175 µm block. They are judged on a whole chip with its fill, so the flow runs the deck with densityRules=false, which leaves every width, space and enclosure rule in force. No other marker was found.
+
+The logic bench printed empty descriptions
+   Icarus returns an empty string from a conditional between two strings. The bench builds those descriptions with if and else.
+
+A hold margin of 0.25 ns stopped the flow
+   With HOLD_SLACK_MARGIN at 0.25 ns, above the 0.2 ns clock uncertainty, the repair after the clock tree inserted 102 hold buffers, reached the flow's buffer limit (RSZ-0060) and failed, and run.sh failed with it. The margin is 0.1 ns.

@@ -20,7 +20,7 @@ A power stage of nine switches and two 100 pF flying capacitors moves charge int
 
 ## Results
 
-The table below is the spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit d1b5d01, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. The whole-circuit benches and the power stage bench simulate the drawn power stage as Magic extracts it, with capacitance only, and every other block from its xschem schematic. signoff prints "met on the schematic" for every row of this configuration, because some blocks in each bench are schematics, and the Netlist column says which. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, and two mode changes at Vin 1.2 V. The model, the controller's logic bench, its reset test and the flow are not built yet, so their rows are not measured and stand in signoff/pending, with the ILIM mismatch row, which is missed.
+The table below is the spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit d1b5d01, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. The whole-circuit benches and the power stage bench simulate the drawn power stage as Magic extracts it, with capacitance only, and every other block from its xschem schematic. signoff prints "met on the schematic" for every row of this configuration, because some blocks in each bench are schematics, and the Netlist column says which. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, and two mode changes at Vin 1.2 V. The model, the controller's logic bench, its reset test and the flow were not built at that commit, so their rows were not measured. The ILIM mismatch row is missed and stands in signoff/pending.
 
 The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors, an LVS match and extraction for power_core, bias and nonoverlap, its row ION at 1/2 (at most 40 µA) on extracted cells only, and its layout fault. The converter's configuration gave SIGNOFF OPEN.
 
@@ -84,7 +84,7 @@ The plot is drawn by `make plot` from the GDS of layout/power_core.tcl.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45, xschem, Verilator (for `ngspice vlnggen`), Magic, Netgen and KLayout (for the drawn core), GNU make, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT. Sign-off is done by `signoff`, the project's sign-off tool, which runs every bench at the corners of the locked limits and judges each figure. It also holds the drawn core to the kit's DRC deck, matches it against its schematic and extracts it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and the converter is not signed off yet.
+The project needs these tools on the machine: ngspice 45, xschem, Verilator (for `ngspice vlnggen`), Icarus Verilog (for the controller's reset test and logic bench), the OpenROAD flow scripts with Yosys and OpenROAD under $FLOW_HOME (for the controller's flow), Magic, Netgen and KLayout (for the drawn core), GNU make, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT. Sign-off is done by `signoff`, the project's sign-off tool, which runs every bench at the corners of the locked limits and judges each figure. It also holds the drawn core to the kit's DRC deck, matches it against its schematic and extracts it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and the converter is not signed off yet.
 
 ## Commands
 
@@ -102,7 +102,11 @@ Draw and extract the power core, and plot its layout to doc/power_core_layout.pn
 
     make layout extracted plot
 
-Two longer runs stay outside CI, and their results are recorded in the notes, misses too. `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst).
+Run the controller's reset test and logic bench in Icarus, and take the controller through the stock OpenROAD flow into build/flow (doc/notes/controller.rst). `signoff run` runs all three as command benches:
+
+    make reset logic flow
+
+Two longer runs stay outside CI, and their results are recorded in the notes, misses too. `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst). `make regeneration` simulates the PDK's flop that samples CMP at the slow corner, for the synchroniser's MTBF (doc/notes/controller.rst).
 
 ## Limits of use
 
@@ -129,6 +133,8 @@ The IP holds about 403,000 µm² of MIM capacitor (the 400 pF output capacitor, 
 | layout | the Magic scripts that draw power_core, bias and nonoverlap, the finger folding of the core's extraction, and the plot |
 | spice | the hand-written top level, sc_converter |
 | rtl | the controller and its cosimulation wrapper |
+| tb | the controller's reset test and logic bench, in Icarus |
+| flow | the controller's OpenROAD flow script, configuration and constraints |
 | benches | ngspice testbenches, and their includes for the controller, the load and the sources |
 | measure | the measurements that turn a bench's waveforms into figures |
 | signoff | the sign-off configuration, the locked limits and the list of open items |
