@@ -94,7 +94,8 @@ smoke: controller
 	$(PYTHON) tests/controller_smoke.py build/smoke --corner typical
 
 # Controller benches in Icarus, which fail when the simulation does not finish
-SIM := build/sim
+# Work in the sign-off run folder when signoff runs the bench
+SIM := $(or $(SIGNOFF_DIR),build/sim)
 MODEL_SOURCES ?= model/sc_plant.sv model/sc_model.sv
 
 reset:
