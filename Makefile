@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout extracted plot main test unit smoke ranges crossings clean
+.PHONY: all netlists controller layout extracted plot main test unit smoke ranges crossings same-circuit clean
 
 all: netlists controller layout extracted
 
@@ -109,6 +109,12 @@ crossings: all
 	@{ signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(CROSSING_JOBS) --out build/crossings; echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log
 	@exit $$(cat build/crossings.status)
+
+# Match each cell's netlist against the cells of another revision (SAME_AS), outside CI
+SAME_AS ?= HEAD
+
+same-circuit: netlists
+	$(PYTHON) -m tests.same_circuit --rev $(SAME_AS) $(CELLS)
 
 clean:
 	rm -rf build
