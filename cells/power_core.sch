@@ -682,486 +682,12 @@ C {lab_pin.sym} 240 3440 0 0 {name=l486 lab=DISCH}
 C {lab_pin.sym} 280 3470 0 0 {name=l487 lab=VSS}
 C {lab_pin.sym} 280 3440 0 0 {name=l488 lab=VSS}
 T {CF1, 80 MIM units of 28.8 um} -40 3580 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3700 0 0 {name=C1 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3700 0 0 {name=CF1[79:0] model=cap_cmim w=28.8e-6 l=28.8e-6 spiceprefix=X}
 C {lab_pin.sym} 0 3670 0 0 {name=l489 lab=T1}
 C {lab_pin.sym} 0 3730 0 0 {name=l490 lab=B1}
 T {1.25 pF each, bottom plate B1 on Metal5} 30 3740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 3700 0 0 {name=C2 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 3670 0 0 {name=l491 lab=T1}
-C {lab_pin.sym} 260 3730 0 0 {name=l492 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 520 3700 0 0 {name=C3 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 3670 0 0 {name=l493 lab=T1}
-C {lab_pin.sym} 520 3730 0 0 {name=l494 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 780 3700 0 0 {name=C4 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 3670 0 0 {name=l495 lab=T1}
-C {lab_pin.sym} 780 3730 0 0 {name=l496 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 1040 3700 0 0 {name=C5 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 3670 0 0 {name=l497 lab=T1}
-C {lab_pin.sym} 1040 3730 0 0 {name=l498 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 1300 3700 0 0 {name=C6 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 3670 0 0 {name=l499 lab=T1}
-C {lab_pin.sym} 1300 3730 0 0 {name=l500 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 1560 3700 0 0 {name=C7 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 3670 0 0 {name=l501 lab=T1}
-C {lab_pin.sym} 1560 3730 0 0 {name=l502 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 1820 3700 0 0 {name=C8 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 3670 0 0 {name=l503 lab=T1}
-C {lab_pin.sym} 1820 3730 0 0 {name=l504 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 2080 3700 0 0 {name=C9 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 3670 0 0 {name=l505 lab=T1}
-C {lab_pin.sym} 2080 3730 0 0 {name=l506 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 2340 3700 0 0 {name=C10 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 3670 0 0 {name=l507 lab=T1}
-C {lab_pin.sym} 2340 3730 0 0 {name=l508 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 2600 3700 0 0 {name=C11 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 3670 0 0 {name=l509 lab=T1}
-C {lab_pin.sym} 2600 3730 0 0 {name=l510 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 2860 3700 0 0 {name=C12 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2860 3670 0 0 {name=l511 lab=T1}
-C {lab_pin.sym} 2860 3730 0 0 {name=l512 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 3120 3700 0 0 {name=C13 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 3670 0 0 {name=l513 lab=T1}
-C {lab_pin.sym} 3120 3730 0 0 {name=l514 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 3380 3700 0 0 {name=C14 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3380 3670 0 0 {name=l515 lab=T1}
-C {lab_pin.sym} 3380 3730 0 0 {name=l516 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 3640 3700 0 0 {name=C15 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3640 3670 0 0 {name=l517 lab=T1}
-C {lab_pin.sym} 3640 3730 0 0 {name=l518 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 3900 3700 0 0 {name=C16 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 3670 0 0 {name=l519 lab=T1}
-C {lab_pin.sym} 3900 3730 0 0 {name=l520 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 4160 3700 0 0 {name=C17 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4160 3670 0 0 {name=l521 lab=T1}
-C {lab_pin.sym} 4160 3730 0 0 {name=l522 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 4420 3700 0 0 {name=C18 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4420 3670 0 0 {name=l523 lab=T1}
-C {lab_pin.sym} 4420 3730 0 0 {name=l524 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 4680 3700 0 0 {name=C19 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4680 3670 0 0 {name=l525 lab=T1}
-C {lab_pin.sym} 4680 3730 0 0 {name=l526 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 4940 3700 0 0 {name=C20 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4940 3670 0 0 {name=l527 lab=T1}
-C {lab_pin.sym} 4940 3730 0 0 {name=l528 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 5200 3700 0 0 {name=C21 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 3670 0 0 {name=l529 lab=T1}
-C {lab_pin.sym} 5200 3730 0 0 {name=l530 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 5460 3700 0 0 {name=C22 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5460 3670 0 0 {name=l531 lab=T1}
-C {lab_pin.sym} 5460 3730 0 0 {name=l532 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 5720 3700 0 0 {name=C23 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5720 3670 0 0 {name=l533 lab=T1}
-C {lab_pin.sym} 5720 3730 0 0 {name=l534 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 5980 3700 0 0 {name=C24 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5980 3670 0 0 {name=l535 lab=T1}
-C {lab_pin.sym} 5980 3730 0 0 {name=l536 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 6240 3700 0 0 {name=C25 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6240 3670 0 0 {name=l537 lab=T1}
-C {lab_pin.sym} 6240 3730 0 0 {name=l538 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 6500 3700 0 0 {name=C26 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6500 3670 0 0 {name=l539 lab=T1}
-C {lab_pin.sym} 6500 3730 0 0 {name=l540 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 6760 3700 0 0 {name=C27 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6760 3670 0 0 {name=l541 lab=T1}
-C {lab_pin.sym} 6760 3730 0 0 {name=l542 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 7020 3700 0 0 {name=C28 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7020 3670 0 0 {name=l543 lab=T1}
-C {lab_pin.sym} 7020 3730 0 0 {name=l544 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 7280 3700 0 0 {name=C29 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7280 3670 0 0 {name=l545 lab=T1}
-C {lab_pin.sym} 7280 3730 0 0 {name=l546 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 7540 3700 0 0 {name=C30 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7540 3670 0 0 {name=l547 lab=T1}
-C {lab_pin.sym} 7540 3730 0 0 {name=l548 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 7800 3700 0 0 {name=C31 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7800 3670 0 0 {name=l549 lab=T1}
-C {lab_pin.sym} 7800 3730 0 0 {name=l550 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 8060 3700 0 0 {name=C32 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8060 3670 0 0 {name=l551 lab=T1}
-C {lab_pin.sym} 8060 3730 0 0 {name=l552 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 8320 3700 0 0 {name=C33 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8320 3670 0 0 {name=l553 lab=T1}
-C {lab_pin.sym} 8320 3730 0 0 {name=l554 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 8580 3700 0 0 {name=C34 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8580 3670 0 0 {name=l555 lab=T1}
-C {lab_pin.sym} 8580 3730 0 0 {name=l556 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 8840 3700 0 0 {name=C35 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8840 3670 0 0 {name=l557 lab=T1}
-C {lab_pin.sym} 8840 3730 0 0 {name=l558 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 9100 3700 0 0 {name=C36 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9100 3670 0 0 {name=l559 lab=T1}
-C {lab_pin.sym} 9100 3730 0 0 {name=l560 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 9360 3700 0 0 {name=C37 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9360 3670 0 0 {name=l561 lab=T1}
-C {lab_pin.sym} 9360 3730 0 0 {name=l562 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 9620 3700 0 0 {name=C38 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9620 3670 0 0 {name=l563 lab=T1}
-C {lab_pin.sym} 9620 3730 0 0 {name=l564 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 9880 3700 0 0 {name=C39 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9880 3670 0 0 {name=l565 lab=T1}
-C {lab_pin.sym} 9880 3730 0 0 {name=l566 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 10140 3700 0 0 {name=C40 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10140 3670 0 0 {name=l567 lab=T1}
-C {lab_pin.sym} 10140 3730 0 0 {name=l568 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 10400 3700 0 0 {name=C41 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10400 3670 0 0 {name=l569 lab=T1}
-C {lab_pin.sym} 10400 3730 0 0 {name=l570 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 10660 3700 0 0 {name=C42 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10660 3670 0 0 {name=l571 lab=T1}
-C {lab_pin.sym} 10660 3730 0 0 {name=l572 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 10920 3700 0 0 {name=C43 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10920 3670 0 0 {name=l573 lab=T1}
-C {lab_pin.sym} 10920 3730 0 0 {name=l574 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 11180 3700 0 0 {name=C44 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11180 3670 0 0 {name=l575 lab=T1}
-C {lab_pin.sym} 11180 3730 0 0 {name=l576 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 11440 3700 0 0 {name=C45 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11440 3670 0 0 {name=l577 lab=T1}
-C {lab_pin.sym} 11440 3730 0 0 {name=l578 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 11700 3700 0 0 {name=C46 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11700 3670 0 0 {name=l579 lab=T1}
-C {lab_pin.sym} 11700 3730 0 0 {name=l580 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 11960 3700 0 0 {name=C47 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11960 3670 0 0 {name=l581 lab=T1}
-C {lab_pin.sym} 11960 3730 0 0 {name=l582 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 12220 3700 0 0 {name=C48 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 12220 3670 0 0 {name=l583 lab=T1}
-C {lab_pin.sym} 12220 3730 0 0 {name=l584 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 12480 3700 0 0 {name=C49 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 12480 3670 0 0 {name=l585 lab=T1}
-C {lab_pin.sym} 12480 3730 0 0 {name=l586 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 12740 3700 0 0 {name=C50 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 12740 3670 0 0 {name=l587 lab=T1}
-C {lab_pin.sym} 12740 3730 0 0 {name=l588 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 13000 3700 0 0 {name=C51 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13000 3670 0 0 {name=l589 lab=T1}
-C {lab_pin.sym} 13000 3730 0 0 {name=l590 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 13260 3700 0 0 {name=C52 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13260 3670 0 0 {name=l591 lab=T1}
-C {lab_pin.sym} 13260 3730 0 0 {name=l592 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 13520 3700 0 0 {name=C53 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13520 3670 0 0 {name=l593 lab=T1}
-C {lab_pin.sym} 13520 3730 0 0 {name=l594 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 13780 3700 0 0 {name=C54 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13780 3670 0 0 {name=l595 lab=T1}
-C {lab_pin.sym} 13780 3730 0 0 {name=l596 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 14040 3700 0 0 {name=C55 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14040 3670 0 0 {name=l597 lab=T1}
-C {lab_pin.sym} 14040 3730 0 0 {name=l598 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 14300 3700 0 0 {name=C56 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14300 3670 0 0 {name=l599 lab=T1}
-C {lab_pin.sym} 14300 3730 0 0 {name=l600 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 14560 3700 0 0 {name=C57 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14560 3670 0 0 {name=l601 lab=T1}
-C {lab_pin.sym} 14560 3730 0 0 {name=l602 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 14820 3700 0 0 {name=C58 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14820 3670 0 0 {name=l603 lab=T1}
-C {lab_pin.sym} 14820 3730 0 0 {name=l604 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 15080 3700 0 0 {name=C59 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15080 3670 0 0 {name=l605 lab=T1}
-C {lab_pin.sym} 15080 3730 0 0 {name=l606 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 15340 3700 0 0 {name=C60 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15340 3670 0 0 {name=l607 lab=T1}
-C {lab_pin.sym} 15340 3730 0 0 {name=l608 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 15600 3700 0 0 {name=C61 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15600 3670 0 0 {name=l609 lab=T1}
-C {lab_pin.sym} 15600 3730 0 0 {name=l610 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 15860 3700 0 0 {name=C62 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15860 3670 0 0 {name=l611 lab=T1}
-C {lab_pin.sym} 15860 3730 0 0 {name=l612 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 16120 3700 0 0 {name=C63 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16120 3670 0 0 {name=l613 lab=T1}
-C {lab_pin.sym} 16120 3730 0 0 {name=l614 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 16380 3700 0 0 {name=C64 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16380 3670 0 0 {name=l615 lab=T1}
-C {lab_pin.sym} 16380 3730 0 0 {name=l616 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 16640 3700 0 0 {name=C65 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16640 3670 0 0 {name=l617 lab=T1}
-C {lab_pin.sym} 16640 3730 0 0 {name=l618 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 16900 3700 0 0 {name=C66 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16900 3670 0 0 {name=l619 lab=T1}
-C {lab_pin.sym} 16900 3730 0 0 {name=l620 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 17160 3700 0 0 {name=C67 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17160 3670 0 0 {name=l621 lab=T1}
-C {lab_pin.sym} 17160 3730 0 0 {name=l622 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 17420 3700 0 0 {name=C68 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17420 3670 0 0 {name=l623 lab=T1}
-C {lab_pin.sym} 17420 3730 0 0 {name=l624 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 17680 3700 0 0 {name=C69 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17680 3670 0 0 {name=l625 lab=T1}
-C {lab_pin.sym} 17680 3730 0 0 {name=l626 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 17940 3700 0 0 {name=C70 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17940 3670 0 0 {name=l627 lab=T1}
-C {lab_pin.sym} 17940 3730 0 0 {name=l628 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 18200 3700 0 0 {name=C71 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18200 3670 0 0 {name=l629 lab=T1}
-C {lab_pin.sym} 18200 3730 0 0 {name=l630 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 18460 3700 0 0 {name=C72 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18460 3670 0 0 {name=l631 lab=T1}
-C {lab_pin.sym} 18460 3730 0 0 {name=l632 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 18720 3700 0 0 {name=C73 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18720 3670 0 0 {name=l633 lab=T1}
-C {lab_pin.sym} 18720 3730 0 0 {name=l634 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 18980 3700 0 0 {name=C74 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18980 3670 0 0 {name=l635 lab=T1}
-C {lab_pin.sym} 18980 3730 0 0 {name=l636 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 19240 3700 0 0 {name=C75 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 19240 3670 0 0 {name=l637 lab=T1}
-C {lab_pin.sym} 19240 3730 0 0 {name=l638 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 19500 3700 0 0 {name=C76 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 19500 3670 0 0 {name=l639 lab=T1}
-C {lab_pin.sym} 19500 3730 0 0 {name=l640 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 19760 3700 0 0 {name=C77 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 19760 3670 0 0 {name=l641 lab=T1}
-C {lab_pin.sym} 19760 3730 0 0 {name=l642 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 20020 3700 0 0 {name=C78 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 20020 3670 0 0 {name=l643 lab=T1}
-C {lab_pin.sym} 20020 3730 0 0 {name=l644 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 20280 3700 0 0 {name=C79 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 20280 3670 0 0 {name=l645 lab=T1}
-C {lab_pin.sym} 20280 3730 0 0 {name=l646 lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 20540 3700 0 0 {name=C80 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 20540 3670 0 0 {name=l647 lab=T1}
-C {lab_pin.sym} 20540 3730 0 0 {name=l648 lab=B1}
 T {CF2, 80 MIM units of 28.8 um} -40 3840 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3960 0 0 {name=C81 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3960 0 0 {name=CF2[79:0] model=cap_cmim w=28.8e-6 l=28.8e-6 spiceprefix=X}
 C {lab_pin.sym} 0 3930 0 0 {name=l649 lab=T2}
 C {lab_pin.sym} 0 3990 0 0 {name=l650 lab=B2}
 T {1.25 pF each, bottom plate B2 on Metal5} 30 4000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 3960 0 0 {name=C82 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 3930 0 0 {name=l651 lab=T2}
-C {lab_pin.sym} 260 3990 0 0 {name=l652 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 520 3960 0 0 {name=C83 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 3930 0 0 {name=l653 lab=T2}
-C {lab_pin.sym} 520 3990 0 0 {name=l654 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 780 3960 0 0 {name=C84 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 3930 0 0 {name=l655 lab=T2}
-C {lab_pin.sym} 780 3990 0 0 {name=l656 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 1040 3960 0 0 {name=C85 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 3930 0 0 {name=l657 lab=T2}
-C {lab_pin.sym} 1040 3990 0 0 {name=l658 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 1300 3960 0 0 {name=C86 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 3930 0 0 {name=l659 lab=T2}
-C {lab_pin.sym} 1300 3990 0 0 {name=l660 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 1560 3960 0 0 {name=C87 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 3930 0 0 {name=l661 lab=T2}
-C {lab_pin.sym} 1560 3990 0 0 {name=l662 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 1820 3960 0 0 {name=C88 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 3930 0 0 {name=l663 lab=T2}
-C {lab_pin.sym} 1820 3990 0 0 {name=l664 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 2080 3960 0 0 {name=C89 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 3930 0 0 {name=l665 lab=T2}
-C {lab_pin.sym} 2080 3990 0 0 {name=l666 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 2340 3960 0 0 {name=C90 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 3930 0 0 {name=l667 lab=T2}
-C {lab_pin.sym} 2340 3990 0 0 {name=l668 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 2600 3960 0 0 {name=C91 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 3930 0 0 {name=l669 lab=T2}
-C {lab_pin.sym} 2600 3990 0 0 {name=l670 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 2860 3960 0 0 {name=C92 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2860 3930 0 0 {name=l671 lab=T2}
-C {lab_pin.sym} 2860 3990 0 0 {name=l672 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 3120 3960 0 0 {name=C93 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 3930 0 0 {name=l673 lab=T2}
-C {lab_pin.sym} 3120 3990 0 0 {name=l674 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 3380 3960 0 0 {name=C94 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3380 3930 0 0 {name=l675 lab=T2}
-C {lab_pin.sym} 3380 3990 0 0 {name=l676 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 3640 3960 0 0 {name=C95 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3640 3930 0 0 {name=l677 lab=T2}
-C {lab_pin.sym} 3640 3990 0 0 {name=l678 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 3900 3960 0 0 {name=C96 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 3930 0 0 {name=l679 lab=T2}
-C {lab_pin.sym} 3900 3990 0 0 {name=l680 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 4160 3960 0 0 {name=C97 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4160 3930 0 0 {name=l681 lab=T2}
-C {lab_pin.sym} 4160 3990 0 0 {name=l682 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 4420 3960 0 0 {name=C98 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4420 3930 0 0 {name=l683 lab=T2}
-C {lab_pin.sym} 4420 3990 0 0 {name=l684 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 4680 3960 0 0 {name=C99 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4680 3930 0 0 {name=l685 lab=T2}
-C {lab_pin.sym} 4680 3990 0 0 {name=l686 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 4940 3960 0 0 {name=C100 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4940 3930 0 0 {name=l687 lab=T2}
-C {lab_pin.sym} 4940 3990 0 0 {name=l688 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 5200 3960 0 0 {name=C101 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 3930 0 0 {name=l689 lab=T2}
-C {lab_pin.sym} 5200 3990 0 0 {name=l690 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 5460 3960 0 0 {name=C102 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5460 3930 0 0 {name=l691 lab=T2}
-C {lab_pin.sym} 5460 3990 0 0 {name=l692 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 5720 3960 0 0 {name=C103 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5720 3930 0 0 {name=l693 lab=T2}
-C {lab_pin.sym} 5720 3990 0 0 {name=l694 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 5980 3960 0 0 {name=C104 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5980 3930 0 0 {name=l695 lab=T2}
-C {lab_pin.sym} 5980 3990 0 0 {name=l696 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 6240 3960 0 0 {name=C105 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6240 3930 0 0 {name=l697 lab=T2}
-C {lab_pin.sym} 6240 3990 0 0 {name=l698 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 6500 3960 0 0 {name=C106 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6500 3930 0 0 {name=l699 lab=T2}
-C {lab_pin.sym} 6500 3990 0 0 {name=l700 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 6760 3960 0 0 {name=C107 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6760 3930 0 0 {name=l701 lab=T2}
-C {lab_pin.sym} 6760 3990 0 0 {name=l702 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 7020 3960 0 0 {name=C108 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7020 3930 0 0 {name=l703 lab=T2}
-C {lab_pin.sym} 7020 3990 0 0 {name=l704 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 7280 3960 0 0 {name=C109 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7280 3930 0 0 {name=l705 lab=T2}
-C {lab_pin.sym} 7280 3990 0 0 {name=l706 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 7540 3960 0 0 {name=C110 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7540 3930 0 0 {name=l707 lab=T2}
-C {lab_pin.sym} 7540 3990 0 0 {name=l708 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 7800 3960 0 0 {name=C111 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7800 3930 0 0 {name=l709 lab=T2}
-C {lab_pin.sym} 7800 3990 0 0 {name=l710 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 8060 3960 0 0 {name=C112 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8060 3930 0 0 {name=l711 lab=T2}
-C {lab_pin.sym} 8060 3990 0 0 {name=l712 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 8320 3960 0 0 {name=C113 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8320 3930 0 0 {name=l713 lab=T2}
-C {lab_pin.sym} 8320 3990 0 0 {name=l714 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 8580 3960 0 0 {name=C114 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8580 3930 0 0 {name=l715 lab=T2}
-C {lab_pin.sym} 8580 3990 0 0 {name=l716 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 8840 3960 0 0 {name=C115 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8840 3930 0 0 {name=l717 lab=T2}
-C {lab_pin.sym} 8840 3990 0 0 {name=l718 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 9100 3960 0 0 {name=C116 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9100 3930 0 0 {name=l719 lab=T2}
-C {lab_pin.sym} 9100 3990 0 0 {name=l720 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 9360 3960 0 0 {name=C117 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9360 3930 0 0 {name=l721 lab=T2}
-C {lab_pin.sym} 9360 3990 0 0 {name=l722 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 9620 3960 0 0 {name=C118 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9620 3930 0 0 {name=l723 lab=T2}
-C {lab_pin.sym} 9620 3990 0 0 {name=l724 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 9880 3960 0 0 {name=C119 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 9880 3930 0 0 {name=l725 lab=T2}
-C {lab_pin.sym} 9880 3990 0 0 {name=l726 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 10140 3960 0 0 {name=C120 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10140 3930 0 0 {name=l727 lab=T2}
-C {lab_pin.sym} 10140 3990 0 0 {name=l728 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 10400 3960 0 0 {name=C121 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10400 3930 0 0 {name=l729 lab=T2}
-C {lab_pin.sym} 10400 3990 0 0 {name=l730 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 10660 3960 0 0 {name=C122 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10660 3930 0 0 {name=l731 lab=T2}
-C {lab_pin.sym} 10660 3990 0 0 {name=l732 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 10920 3960 0 0 {name=C123 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10920 3930 0 0 {name=l733 lab=T2}
-C {lab_pin.sym} 10920 3990 0 0 {name=l734 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 11180 3960 0 0 {name=C124 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11180 3930 0 0 {name=l735 lab=T2}
-C {lab_pin.sym} 11180 3990 0 0 {name=l736 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 11440 3960 0 0 {name=C125 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11440 3930 0 0 {name=l737 lab=T2}
-C {lab_pin.sym} 11440 3990 0 0 {name=l738 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 11700 3960 0 0 {name=C126 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11700 3930 0 0 {name=l739 lab=T2}
-C {lab_pin.sym} 11700 3990 0 0 {name=l740 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 11960 3960 0 0 {name=C127 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 11960 3930 0 0 {name=l741 lab=T2}
-C {lab_pin.sym} 11960 3990 0 0 {name=l742 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 12220 3960 0 0 {name=C128 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 12220 3930 0 0 {name=l743 lab=T2}
-C {lab_pin.sym} 12220 3990 0 0 {name=l744 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 12480 3960 0 0 {name=C129 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 12480 3930 0 0 {name=l745 lab=T2}
-C {lab_pin.sym} 12480 3990 0 0 {name=l746 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 12740 3960 0 0 {name=C130 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 12740 3930 0 0 {name=l747 lab=T2}
-C {lab_pin.sym} 12740 3990 0 0 {name=l748 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 13000 3960 0 0 {name=C131 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13000 3930 0 0 {name=l749 lab=T2}
-C {lab_pin.sym} 13000 3990 0 0 {name=l750 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 13260 3960 0 0 {name=C132 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13260 3930 0 0 {name=l751 lab=T2}
-C {lab_pin.sym} 13260 3990 0 0 {name=l752 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 13520 3960 0 0 {name=C133 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13520 3930 0 0 {name=l753 lab=T2}
-C {lab_pin.sym} 13520 3990 0 0 {name=l754 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 13780 3960 0 0 {name=C134 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 13780 3930 0 0 {name=l755 lab=T2}
-C {lab_pin.sym} 13780 3990 0 0 {name=l756 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 14040 3960 0 0 {name=C135 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14040 3930 0 0 {name=l757 lab=T2}
-C {lab_pin.sym} 14040 3990 0 0 {name=l758 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 14300 3960 0 0 {name=C136 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14300 3930 0 0 {name=l759 lab=T2}
-C {lab_pin.sym} 14300 3990 0 0 {name=l760 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 14560 3960 0 0 {name=C137 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14560 3930 0 0 {name=l761 lab=T2}
-C {lab_pin.sym} 14560 3990 0 0 {name=l762 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 14820 3960 0 0 {name=C138 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 14820 3930 0 0 {name=l763 lab=T2}
-C {lab_pin.sym} 14820 3990 0 0 {name=l764 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 15080 3960 0 0 {name=C139 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15080 3930 0 0 {name=l765 lab=T2}
-C {lab_pin.sym} 15080 3990 0 0 {name=l766 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 15340 3960 0 0 {name=C140 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15340 3930 0 0 {name=l767 lab=T2}
-C {lab_pin.sym} 15340 3990 0 0 {name=l768 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 15600 3960 0 0 {name=C141 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15600 3930 0 0 {name=l769 lab=T2}
-C {lab_pin.sym} 15600 3990 0 0 {name=l770 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 15860 3960 0 0 {name=C142 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 15860 3930 0 0 {name=l771 lab=T2}
-C {lab_pin.sym} 15860 3990 0 0 {name=l772 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 16120 3960 0 0 {name=C143 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16120 3930 0 0 {name=l773 lab=T2}
-C {lab_pin.sym} 16120 3990 0 0 {name=l774 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 16380 3960 0 0 {name=C144 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16380 3930 0 0 {name=l775 lab=T2}
-C {lab_pin.sym} 16380 3990 0 0 {name=l776 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 16640 3960 0 0 {name=C145 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16640 3930 0 0 {name=l777 lab=T2}
-C {lab_pin.sym} 16640 3990 0 0 {name=l778 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 16900 3960 0 0 {name=C146 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 16900 3930 0 0 {name=l779 lab=T2}
-C {lab_pin.sym} 16900 3990 0 0 {name=l780 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 17160 3960 0 0 {name=C147 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17160 3930 0 0 {name=l781 lab=T2}
-C {lab_pin.sym} 17160 3990 0 0 {name=l782 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 17420 3960 0 0 {name=C148 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17420 3930 0 0 {name=l783 lab=T2}
-C {lab_pin.sym} 17420 3990 0 0 {name=l784 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 17680 3960 0 0 {name=C149 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17680 3930 0 0 {name=l785 lab=T2}
-C {lab_pin.sym} 17680 3990 0 0 {name=l786 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 17940 3960 0 0 {name=C150 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 17940 3930 0 0 {name=l787 lab=T2}
-C {lab_pin.sym} 17940 3990 0 0 {name=l788 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 18200 3960 0 0 {name=C151 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18200 3930 0 0 {name=l789 lab=T2}
-C {lab_pin.sym} 18200 3990 0 0 {name=l790 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 18460 3960 0 0 {name=C152 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18460 3930 0 0 {name=l791 lab=T2}
-C {lab_pin.sym} 18460 3990 0 0 {name=l792 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 18720 3960 0 0 {name=C153 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18720 3930 0 0 {name=l793 lab=T2}
-C {lab_pin.sym} 18720 3990 0 0 {name=l794 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 18980 3960 0 0 {name=C154 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 18980 3930 0 0 {name=l795 lab=T2}
-C {lab_pin.sym} 18980 3990 0 0 {name=l796 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 19240 3960 0 0 {name=C155 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 19240 3930 0 0 {name=l797 lab=T2}
-C {lab_pin.sym} 19240 3990 0 0 {name=l798 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 19500 3960 0 0 {name=C156 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 19500 3930 0 0 {name=l799 lab=T2}
-C {lab_pin.sym} 19500 3990 0 0 {name=l800 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 19760 3960 0 0 {name=C157 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 19760 3930 0 0 {name=l801 lab=T2}
-C {lab_pin.sym} 19760 3990 0 0 {name=l802 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 20020 3960 0 0 {name=C158 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 20020 3930 0 0 {name=l803 lab=T2}
-C {lab_pin.sym} 20020 3990 0 0 {name=l804 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 20280 3960 0 0 {name=C159 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 20280 3930 0 0 {name=l805 lab=T2}
-C {lab_pin.sym} 20280 3990 0 0 {name=l806 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 20540 3960 0 0 {name=C160 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 20540 3930 0 0 {name=l807 lab=T2}
-C {lab_pin.sym} 20540 3990 0 0 {name=l808 lab=B2}
