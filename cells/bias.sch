@@ -4,418 +4,483 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum size leaks least} 60 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=PDB}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=PDB}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=PD}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit, weak inversion at I0 = 50 nA} 860 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=NB}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=NB}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8 units, bulk at VSS, so I0 R = UT ln 8} 1260 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=N4}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=NB}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=NR}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M5 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode, VDS of M4 near that of M3} 1660 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=N5}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=VC}
-C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=N4}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {blocks M4 leakage in power-down} 2060 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=VBP}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=PDB}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=N5}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=109 m=1}
-T {1.16 Mohm, PTAT over rppd} 60 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 230 0 0 {name=l25 lab=NR}
-C {lab_pin.sym} 0 290 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 260 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias unit, W/L 4 for weak inversion} 460 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 230 0 0 {name=l27 lab=VIN}
-C {lab_pin.sym} 380 260 0 0 {name=l28 lab=VBP}
-C {lab_pin.sym} 420 290 0 0 {name=l29 lab=VBP}
-C {lab_pin.sym} 420 260 0 0 {name=l30 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias unit} 860 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 230 0 0 {name=l31 lab=VIN}
-C {lab_pin.sym} 780 260 0 0 {name=l32 lab=VBP}
-C {lab_pin.sym} 820 290 0 0 {name=l33 lab=NB}
-C {lab_pin.sym} 820 260 0 0 {name=l34 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I0 / 4} 1260 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=VIN}
-C {lab_pin.sym} 1180 260 0 0 {name=l36 lab=VBP}
-C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=VC}
-C {lab_pin.sym} 1220 260 0 0 {name=l38 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two VGS for the cascode gates} 1660 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 230 0 0 {name=l39 lab=VC}
-C {lab_pin.sym} 1580 260 0 0 {name=l40 lab=VC}
-C {lab_pin.sym} 1620 290 0 0 {name=l41 lab=VC2}
-C {lab_pin.sym} 1620 260 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 230 0 0 {name=l43 lab=VC2}
-C {lab_pin.sym} 1980 260 0 0 {name=l44 lab=VC2}
-C {lab_pin.sym} 2020 290 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 2020 260 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M12 l=2u w=4.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 units, IREP = 0.1 uA, 0.5% wider to offset the stacked replica} 60 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 490 0 0 {name=l47 lab=NC}
-C {lab_pin.sym} -20 520 0 0 {name=l48 lab=NB}
-C {lab_pin.sym} 20 550 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 20 520 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=M13 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode, holds the sink at the VDS of M3} 460 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 490 0 0 {name=l51 lab=N12}
-C {lab_pin.sym} 380 520 0 0 {name=l52 lab=VCR}
-C {lab_pin.sym} 420 550 0 0 {name=l53 lab=NC}
-C {lab_pin.sym} 420 520 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {blocks leakage in power-down, 1 um for headroom at VLCR} 860 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 490 0 0 {name=l55 lab=VLCR}
-C {lab_pin.sym} 780 520 0 0 {name=l56 lab=PDB}
-C {lab_pin.sym} 820 550 0 0 {name=l57 lab=N12}
-C {lab_pin.sym} 820 520 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M15 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica: 8 in series of 8 limiter units, the current of one unit on 32 um2 for matching} 1260 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 490 0 0 {name=l59 lab=VIN}
-C {lab_pin.sym} 1180 520 0 0 {name=l60 lab=VLP}
-C {lab_pin.sym} 1220 550 0 0 {name=l61 lab=LR1}
-C {lab_pin.sym} 1220 520 0 0 {name=l62 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {4.1 pF to VIN in four units, takes the limiter channel charge} 1660 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 490 0 0 {name=l63 lab=VLP}
-C {lab_pin.sym} 1600 550 0 0 {name=l64 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamps VBP to VIN} 2060 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 490 0 0 {name=l65 lab=VIN}
-C {lab_pin.sym} 1980 520 0 0 {name=l66 lab=PDB}
-C {lab_pin.sym} 2020 550 0 0 {name=l67 lab=VBP}
-C {lab_pin.sym} 2020 520 0 0 {name=l68 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamps VLP to VIN} 60 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 750 0 0 {name=l69 lab=VIN}
-C {lab_pin.sym} -20 780 0 0 {name=l70 lab=PDB}
-C {lab_pin.sym} 20 810 0 0 {name=l71 lab=VLP}
-C {lab_pin.sym} 20 780 0 0 {name=l72 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamps NB to VSS} 460 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 750 0 0 {name=l73 lab=NB}
-C {lab_pin.sym} 380 780 0 0 {name=l74 lab=PD}
-C {lab_pin.sym} 420 810 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 420 780 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 780 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamps VC, cascodes off} 860 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 750 0 0 {name=l77 lab=VC}
-C {lab_pin.sym} 780 780 0 0 {name=l78 lab=PD}
-C {lab_pin.sym} 820 810 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 820 780 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up pull on VBP} 1260 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 750 0 0 {name=l81 lab=VBP}
-C {lab_pin.sym} 1180 780 0 0 {name=l82 lab=ST}
-C {lab_pin.sym} 1220 810 0 0 {name=l83 lab=NL}
-C {lab_pin.sym} 1220 780 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M21 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {limits the pull to a few I0, off in power-down} 1660 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 750 0 0 {name=l85 lab=NL}
-C {lab_pin.sym} 1580 780 0 0 {name=l86 lab=PDB}
-C {lab_pin.sym} 1620 810 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 1620 780 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {arms ST in power-down} 2060 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 750 0 0 {name=l89 lab=VIN}
-C {lab_pin.sym} 1980 780 0 0 {name=l90 lab=PDB}
-C {lab_pin.sym} 2020 810 0 0 {name=l91 lab=ST}
-C {lab_pin.sym} 2020 780 0 0 {name=l92 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-T {arms ST on a supply ramp} 60 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1010 0 0 {name=l93 lab=ST}
-C {lab_pin.sym} 0 1070 0 0 {name=l94 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1040 0 0 {name=M23 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4 units, disarms ST once current flows} 460 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1010 0 0 {name=l95 lab=ST}
-C {lab_pin.sym} 380 1040 0 0 {name=l96 lab=NB}
-C {lab_pin.sym} 420 1070 0 0 {name=l97 lab=NS}
-C {lab_pin.sym} 420 1040 0 0 {name=l98 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1040 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {no disarm path in power-down} 860 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1010 0 0 {name=l99 lab=NS}
-C {lab_pin.sym} 780 1040 0 0 {name=l100 lab=PDB}
-C {lab_pin.sym} 820 1070 0 0 {name=l101 lab=VSS}
-C {lab_pin.sym} 820 1040 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=M25 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias unit charges CT at I0} 1260 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1010 0 0 {name=l103 lab=VIN}
-C {lab_pin.sym} 1180 1040 0 0 {name=l104 lab=VBP}
-C {lab_pin.sym} 1220 1070 0 0 {name=l105 lab=CT}
-C {lab_pin.sym} 1220 1040 0 0 {name=l106 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-T {600 fF, boost ends once VLP has slewed} 1660 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 1010 0 0 {name=l107 lab=CT}
-C {lab_pin.sym} 1600 1070 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1040 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {timer reset} 2060 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1010 0 0 {name=l109 lab=CT}
-C {lab_pin.sym} 1980 1040 0 0 {name=l110 lab=PD}
-C {lab_pin.sym} 2020 1070 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 2020 1040 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {BST = NOR of CT and PD, a slow edge} 60 1230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1270 0 0 {name=l113 lab=VIN}
-C {lab_pin.sym} -20 1300 0 0 {name=l114 lab=PD}
-C {lab_pin.sym} 20 1330 0 0 {name=l115 lab=NX}
-C {lab_pin.sym} 20 1300 0 0 {name=l116 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=M28 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long, limits the current while CT crosses} 460 1230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1270 0 0 {name=l117 lab=NX}
-C {lab_pin.sym} 380 1300 0 0 {name=l118 lab=CT}
-C {lab_pin.sym} 420 1330 0 0 {name=l119 lab=BST}
-C {lab_pin.sym} 420 1300 0 0 {name=l120 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M29 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 0 {name=l121 lab=BST}
-C {lab_pin.sym} 780 1300 0 0 {name=l122 lab=CT}
-C {lab_pin.sym} 820 1330 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 820 1300 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 0 {name=l125 lab=BST}
-C {lab_pin.sym} 1180 1300 0 0 {name=l126 lab=PD}
-C {lab_pin.sym} 1220 1330 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 1220 1300 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 0 {name=l129 lab=VIN}
-C {lab_pin.sym} 1580 1300 0 0 {name=l130 lab=BST}
-C {lab_pin.sym} 1620 1330 0 0 {name=l131 lab=BOOSTB}
-C {lab_pin.sym} 1620 1300 0 0 {name=l132 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1270 0 0 {name=l133 lab=BOOSTB}
-C {lab_pin.sym} 1980 1300 0 0 {name=l134 lab=BST}
-C {lab_pin.sym} 2020 1330 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 2020 1300 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M33 l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {20 limiter units join the replica} 60 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1530 0 0 {name=l137 lab=VIN}
-C {lab_pin.sym} -20 1560 0 0 {name=l138 lab=VLP}
-C {lab_pin.sym} 20 1590 0 0 {name=l139 lab=NU}
-C {lab_pin.sym} 20 1560 0 0 {name=l140 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {boost switch} 460 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1530 0 0 {name=l141 lab=NUC}
-C {lab_pin.sym} 380 1560 0 0 {name=l142 lab=BOOSTB}
-C {lab_pin.sym} 420 1590 0 0 {name=l143 lab=VLP}
-C {lab_pin.sym} 420 1560 0 0 {name=l144 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1560 0 0 {name=M35 l=2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {40 units, 20 x IREP} 860 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1530 0 0 {name=l145 lab=NBC}
-C {lab_pin.sym} 780 1560 0 0 {name=l146 lab=NBB}
-C {lab_pin.sym} 820 1590 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 820 1560 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=M36 l=0.75u w=84u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode, wide so that the sink keeps its VDS at fast and 0.9 V} 1260 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1530 0 0 {name=l149 lab=NBD}
-C {lab_pin.sym} 1180 1560 0 0 {name=l150 lab=VCB}
-C {lab_pin.sym} 1220 1590 0 0 {name=l151 lab=NBC}
-C {lab_pin.sym} 1220 1560 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {connects the sink gate to NB in the boost} 1660 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1530 0 0 {name=l153 lab=NB}
-C {lab_pin.sym} 1580 1560 0 0 {name=l154 lab=BOOST}
-C {lab_pin.sym} 1620 1590 0 0 {name=l155 lab=NBB}
-C {lab_pin.sym} 1620 1560 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1820 0 0 {name=M38 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode unit, small so that little gate charge kicks VLC} 460 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1790 0 0 {name=l161 lab=LR}
-C {lab_pin.sym} 380 1820 0 0 {name=l162 lab=VLCR}
-C {lab_pin.sym} 420 1850 0 0 {name=l163 lab=VLP}
-C {lab_pin.sym} 420 1820 0 0 {name=l164 lab=VIN}
-C {sg13g2_pr/rppd.sym} 800 1820 0 0 {name=R2 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=179 m=1}
-T {1.90 Mohm, IREP R2 sets the limiter VSD, PTAT} 860 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1790 0 0 {name=l165 lab=VLP}
-C {lab_pin.sym} 800 1850 0 0 {name=l166 lab=VLCR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1820 0 0 {name=M39 l=0.25u w=6u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {20 cascode units for the boost} 1260 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1790 0 0 {name=l167 lab=NU}
-C {lab_pin.sym} 1180 1820 0 0 {name=l168 lab=VLCR}
-C {lab_pin.sym} 1220 1850 0 0 {name=l169 lab=NUC}
-C {lab_pin.sym} 1220 1820 0 0 {name=l170 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clamps VLC to VIN} 1660 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1790 0 0 {name=l171 lab=VIN}
-C {lab_pin.sym} 1580 1820 0 0 {name=l172 lab=PDB}
-C {lab_pin.sym} 1620 1850 0 0 {name=l173 lab=VLC}
-C {lab_pin.sym} 1620 1820 0 0 {name=l174 lab=VIN}
-C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R3 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=8 m=1}
-T {R2 / 20, carries the boost sink} 60 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2050 0 0 {name=l177 lab=VLP}
-C {lab_pin.sym} 0 2110 0 0 {name=l178 lab=VLB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2080 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {VLB equals VLC in the boost, no DC current} 460 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2050 0 0 {name=l179 lab=VLB}
-C {lab_pin.sym} 380 2080 0 0 {name=l180 lab=BOOST}
-C {lab_pin.sym} 420 2110 0 0 {name=l181 lab=VLC}
-C {lab_pin.sym} 420 2080 0 0 {name=l182 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2080 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2050 0 0 {name=l183 lab=VLB}
-C {lab_pin.sym} 780 2080 0 0 {name=l184 lab=BOOSTB}
-C {lab_pin.sym} 820 2110 0 0 {name=l185 lab=VLC}
-C {lab_pin.sym} 820 2080 0 0 {name=l186 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2340 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {BOOST, a sharp edge for the switches} 860 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2310 0 0 {name=l187 lab=VIN}
-C {lab_pin.sym} 780 2340 0 0 {name=l188 lab=BOOSTB}
-C {lab_pin.sym} 820 2370 0 0 {name=l189 lab=BOOST}
-C {lab_pin.sym} 820 2340 0 0 {name=l190 lab=VIN}
-C {sg13g2_pr/rhigh.sym} 1600 2600 0 0 {name=R4 w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=119 m=1}
-T {about 7 Mohm, keeps the cascode gate charge and VIN steps off R2} 1660 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 2570 0 0 {name=l191 lab=VLCR}
-C {lab_pin.sym} 1600 2630 0 0 {name=l192 lab=VLC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2310 0 0 {name=l193 lab=BOOST}
-C {lab_pin.sym} 1180 2340 0 0 {name=l194 lab=BOOSTB}
-C {lab_pin.sym} 1220 2370 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 1220 2340 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2340 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {BOOSTD, rises after BOOST falls} 1660 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2310 0 0 {name=l197 lab=VIN}
-C {lab_pin.sym} 1580 2340 0 0 {name=l198 lab=BOOST}
-C {lab_pin.sym} 1620 2370 0 0 {name=l199 lab=BOOSTD}
-C {lab_pin.sym} 1620 2340 0 0 {name=l200 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2340 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2310 0 0 {name=l201 lab=BOOSTD}
-C {lab_pin.sym} 1980 2340 0 0 {name=l202 lab=BOOST}
-C {lab_pin.sym} 2020 2370 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} 2020 2340 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {turns the sink off by its gate, so its channel charge stays off NB} 60 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2570 0 0 {name=l205 lab=NBB}
-C {lab_pin.sym} -20 2600 0 0 {name=l206 lab=BOOSTD}
-C {lab_pin.sym} 20 2630 0 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 20 2600 0 0 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {connects the cascode gate to VCR in the boost} 460 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2570 0 0 {name=l209 lab=VCR}
-C {lab_pin.sym} 380 2600 0 0 {name=l210 lab=BOOST}
-C {lab_pin.sym} 420 2630 0 0 {name=l211 lab=VCB}
-C {lab_pin.sym} 420 2600 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {and off VCR afterwards} 860 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2570 0 0 {name=l213 lab=VCB}
-C {lab_pin.sym} 780 2600 0 0 {name=l214 lab=BOOSTD}
-C {lab_pin.sym} 820 2630 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 820 2600 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2600 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives VLCR as well, R2 alone would take microseconds} 2060 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2570 0 0 {name=l217 lab=VLB}
-C {lab_pin.sym} 1980 2600 0 0 {name=l218 lab=BOOST}
-C {lab_pin.sym} 2020 2630 0 0 {name=l219 lab=VLCR}
-C {lab_pin.sym} 2020 2600 0 0 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2600 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 2570 0 0 {name=l221 lab=VLB}
-C {lab_pin.sym} 2380 2600 0 0 {name=l222 lab=BOOSTB}
-C {lab_pin.sym} 2420 2630 0 0 {name=l223 lab=VLCR}
-C {lab_pin.sym} 2420 2600 0 0 {name=l224 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink drain switch, the long sink leaks at 70 C with its gate low} 1260 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2570 0 0 {name=l225 lab=VLB}
-C {lab_pin.sym} 1180 2600 0 0 {name=l226 lab=BOOST}
-C {lab_pin.sym} 1220 2630 0 0 {name=l227 lab=NBD}
-C {lab_pin.sym} 1220 2600 0 0 {name=l228 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2400 1820 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {1.0 pF to VIN, takes the cascode gate charge} 2460 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 1790 0 0 {name=l229 lab=VLC}
-C {lab_pin.sym} 2400 1850 0 0 {name=l230 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2080 0 0 {name=M43 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I0 / 4} 1260 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2050 0 0 {name=l231 lab=VIN}
-C {lab_pin.sym} 1180 2080 0 0 {name=l232 lab=VBP}
-C {lab_pin.sym} 1220 2110 0 0 {name=l233 lab=VCR}
-C {lab_pin.sym} 1220 2080 0 0 {name=l234 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=M44 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.4 times wider than the M13 density needs, so NC sits 10 mV under NB} 1660 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2050 0 0 {name=l235 lab=VCR}
-C {lab_pin.sym} 1580 2080 0 0 {name=l236 lab=VCR}
-C {lab_pin.sym} 1620 2110 0 0 {name=l237 lab=VCR2}
-C {lab_pin.sym} 1620 2080 0 0 {name=l238 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2080 0 0 {name=M45 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {density of M3} 2060 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2050 0 0 {name=l239 lab=VCR2}
-C {lab_pin.sym} 1980 2080 0 0 {name=l240 lab=VCR2}
-C {lab_pin.sym} 2020 2110 0 0 {name=l241 lab=VSS}
-C {lab_pin.sym} 2020 2080 0 0 {name=l242 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=M46 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clamps VCR} 60 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2310 0 0 {name=l243 lab=VCR}
-C {lab_pin.sym} -20 2340 0 0 {name=l244 lab=PD}
-C {lab_pin.sym} 20 2370 0 0 {name=l245 lab=VSS}
-C {lab_pin.sym} 20 2340 0 0 {name=l246 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M57 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica stack, as M15} 60 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2830 0 0 {name=l247 lab=LR1}
-C {lab_pin.sym} -20 2860 0 0 {name=l248 lab=VLP}
-C {lab_pin.sym} 20 2890 0 0 {name=l249 lab=LR2}
-C {lab_pin.sym} 20 2860 0 0 {name=l250 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2860 0 0 {name=M58 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica stack, as M15} 460 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2830 0 0 {name=l251 lab=LR2}
-C {lab_pin.sym} 380 2860 0 0 {name=l252 lab=VLP}
-C {lab_pin.sym} 420 2890 0 0 {name=l253 lab=LR3}
-C {lab_pin.sym} 420 2860 0 0 {name=l254 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2860 0 0 {name=M59 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica stack, as M15} 860 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2830 0 0 {name=l255 lab=LR3}
-C {lab_pin.sym} 780 2860 0 0 {name=l256 lab=VLP}
-C {lab_pin.sym} 820 2890 0 0 {name=l257 lab=LR4}
-C {lab_pin.sym} 820 2860 0 0 {name=l258 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2860 0 0 {name=M60 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica stack, as M15} 1260 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2830 0 0 {name=l259 lab=LR4}
-C {lab_pin.sym} 1180 2860 0 0 {name=l260 lab=VLP}
-C {lab_pin.sym} 1220 2890 0 0 {name=l261 lab=LR5}
-C {lab_pin.sym} 1220 2860 0 0 {name=l262 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2860 0 0 {name=M61 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica stack, as M15} 1660 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2830 0 0 {name=l263 lab=LR5}
-C {lab_pin.sym} 1580 2860 0 0 {name=l264 lab=VLP}
-C {lab_pin.sym} 1620 2890 0 0 {name=l265 lab=LR6}
-C {lab_pin.sym} 1620 2860 0 0 {name=l266 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2860 0 0 {name=M62 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica stack, as M15} 2060 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2830 0 0 {name=l267 lab=LR6}
-C {lab_pin.sym} 1980 2860 0 0 {name=l268 lab=VLP}
-C {lab_pin.sym} 2020 2890 0 0 {name=l269 lab=LR7}
-C {lab_pin.sym} 2020 2860 0 0 {name=l270 lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2860 0 0 {name=M63 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica stack, as M15} 2460 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 2830 0 0 {name=l271 lab=LR7}
-C {lab_pin.sym} 2380 2860 0 0 {name=l272 lab=VLP}
-C {lab_pin.sym} 2420 2890 0 0 {name=l273 lab=LR}
-C {lab_pin.sym} 2420 2860 0 0 {name=l274 lab=VIN}
-C {iopin.sym} -400 -380 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=PD}
-C {opin.sym} -400 -320 0 0 {name=p4 lab=VBP}
-C {opin.sym} -400 -300 0 0 {name=p5 lab=VLP}
-C {opin.sym} -400 -280 0 0 {name=p6 lab=VLC}
-C {sg13g2_pr/cap_cmim.sym} 2400 520 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 490 0 0 {name=l275 lab=VLP}
-C {lab_pin.sym} 2400 550 0 0 {name=l276 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 2400 780 0 0 {name=C9 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 750 0 0 {name=l277 lab=VLP}
-C {lab_pin.sym} 2400 810 0 0 {name=l278 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 2400 1040 0 0 {name=C10 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1010 0 0 {name=l279 lab=VLP}
-C {lab_pin.sym} 2400 1070 0 0 {name=l280 lab=VIN}
+N -200 0 4400 0 {}
+N -200 1440 4400 1440 {}
+N 20 100 20 70 {}
+N 20 230 20 260 {}
+N 20 70 20 0 {}
+N 20 260 20 1440 {}
+N 20 130 20 200 {}
+N -20 100 -20 230 {}
+N -200 165 -20 165 {}
+N 20 165 100 165 {}
+N 420 100 420 70 {}
+N 420 400 420 430 {}
+N 280 300 280 330 {}
+N 420 300 480 300 {}
+N 420 70 420 0 {}
+N 420 430 420 1440 {}
+N 280 330 280 1440 {}
+N 420 130 420 270 {}
+N 420 330 420 370 {}
+N 380 300 380 240 {}
+N 380 240 420 240 {}
+N 380 400 380 350 {}
+N 380 350 420 350 {}
+N 280 270 280 200 {}
+N 280 200 420 200 {}
+N 620 100 620 70 {}
+N 780 100 780 70 {}
+N 980 100 980 70 {}
+N 620 70 620 0 {}
+N 780 70 780 0 {}
+N 980 70 980 0 {}
+N 820 100 940 100 {}
+N 880 100 880 160 {}
+N 620 130 620 160 {}
+N 620 160 780 160 {}
+N 780 160 880 160 {}
+N 780 300 840 300 {}
+N 780 400 840 400 {}
+N 780 500 720 500 {}
+N 980 500 980 530 {}
+N 1120 500 1120 530 {}
+N 780 130 780 270 {}
+N 780 330 780 370 {}
+N 780 430 780 470 {}
+N 780 530 780 590 {}
+N 780 650 780 1440 {}
+N 980 530 980 1440 {}
+N 1120 530 1120 1440 {}
+N 980 130 980 470 {}
+N 820 500 940 500 {}
+N 880 500 880 440 {}
+N 880 440 980 440 {}
+N 980 440 1200 440 {}
+N 1120 440 1120 470 {}
+N 420 200 680 200 {}
+N 680 200 680 400 {}
+N 680 400 740 400 {}
+N 1320 100 1320 70 {}
+N 1320 400 1320 430 {}
+N 1520 400 1520 430 {}
+N 1320 300 1380 300 {}
+N 1520 300 1580 300 {}
+N 1320 70 1320 0 {}
+N 1320 130 1320 270 {}
+N 1200 150 1320 150 {}
+N 1320 330 1320 370 {}
+N 1200 440 1200 300 {}
+N 1200 300 1280 300 {}
+N 1320 210 1460 210 {}
+N 1460 210 1460 300 {}
+N 1460 300 1480 300 {}
+N 1520 330 1520 370 {}
+N 1520 270 1520 240 {}
+N 1920 100 1920 70 {}
+N 1920 400 1920 430 {}
+N 1780 300 1780 330 {}
+N 1920 300 1980 300 {}
+N 1920 70 1920 0 {}
+N 1920 130 1920 270 {}
+N 1920 330 1920 370 {}
+N 1880 300 1880 240 {}
+N 1880 240 1920 240 {}
+N 1880 400 1880 350 {}
+N 1880 350 1920 350 {}
+N 1780 270 1780 200 {}
+N 1780 200 1920 200 {}
+N 1920 230 2060 230 {}
+N 2220 70 2220 0 {}
+N 2220 130 2220 170 {}
+N 2220 230 2220 270 {}
+N 2220 330 2220 370 {}
+N 2220 430 2220 470 {}
+N 2220 530 2220 570 {}
+N 2220 630 2220 670 {}
+N 2220 730 2220 770 {}
+N 2220 100 2180 100 {}
+N 2220 200 2180 200 {}
+N 2220 300 2180 300 {}
+N 2220 400 2180 400 {}
+N 2220 500 2180 500 {}
+N 2220 600 2180 600 {}
+N 2220 700 2180 700 {}
+N 2220 800 2180 800 {}
+N 2260 100 2280 100 {}
+N 2260 200 2280 200 {}
+N 2260 300 2280 300 {}
+N 2260 400 2280 400 {}
+N 2260 500 2280 500 {}
+N 2260 600 2280 600 {}
+N 2260 700 2280 700 {}
+N 2260 800 2280 800 {}
+N 2280 100 2280 800 {}
+N 2220 900 2250 900 {}
+N 2220 1150 2280 1150 {}
+N 2220 1250 2280 1250 {}
+N 2220 1350 2220 1380 {}
+N 2220 830 2220 870 {}
+N 2220 930 2220 980 {}
+N 2220 1040 2220 1120 {}
+N 2220 1180 2220 1220 {}
+N 2220 1280 2220 1320 {}
+N 2220 1380 2220 1440 {}
+N 2060 230 2060 1250 {}
+N 2060 1250 2180 1250 {}
+N 2220 1080 2140 1080 {}
+N 2140 1080 2140 900 {}
+N 2140 900 2180 900 {}
+N 2220 950 2320 950 {}
+N 2320 950 2320 60 {}
+N 2280 800 2320 800 {}
+N 2740 1120 2740 1090 {}
+N 2220 1080 2400 1080 {}
+N 2400 1080 2400 1120 {}
+N 2400 1180 2400 1200 {}
+N 2400 1200 3380 1200 {}
+N 2600 1220 2600 1200 {}
+N 2740 1150 2740 1200 {}
+N 2460 60 2460 30 {}
+N 2460 150 2500 150 {}
+N 2460 240 2500 240 {}
+N 2460 30 2460 0 {}
+N 2460 90 2460 120 {}
+N 2460 180 2460 210 {}
+N 2460 270 2460 300 {}
+N 2320 60 2420 60 {}
+N 2320 300 3000 300 {}
+N 2580 330 2580 300 {}
+N 2680 330 2680 300 {}
+N 2780 330 2780 300 {}
+N 2880 330 2880 300 {}
+N 2580 390 2880 390 {}
+N 2960 150 2960 120 {}
+N 2960 120 2960 0 {}
+N 2960 180 2960 300 {}
+N 3120 100 3120 70 {}
+N 3220 400 3220 430 {}
+N 3120 70 3120 0 {}
+N 3120 130 3120 370 {}
+N 3220 370 3220 300 {}
+N 3220 300 3120 300 {}
+N 3420 100 3420 70 {}
+N 3420 370 3420 400 {}
+N 3620 370 3620 400 {}
+N 3420 200 3460 200 {}
+N 3420 70 3420 0 {}
+N 3420 130 3420 170 {}
+N 3420 230 3420 340 {}
+N 3420 280 3620 280 {}
+N 3620 280 3620 340 {}
+N 3120 250 3340 250 {}
+N 3380 200 3340 200 {}
+N 3340 200 3340 370 {}
+N 3340 370 3380 370 {}
+N 3800 150 3800 120 {}
+N 3800 350 3800 380 {}
+N 3800 120 3800 0 {}
+N 3800 180 3800 320 {}
+N 3760 150 3760 350 {}
+N 3620 280 3760 280 {}
+N 3800 280 3840 280 {}
+N 3980 150 3980 120 {}
+N 3980 350 3980 380 {}
+N 3980 120 3980 0 {}
+N 3980 180 3980 320 {}
+N 3940 150 3940 350 {}
+N 3800 280 3940 280 {}
+N 3980 280 4020 280 {}
+N 4160 150 4160 120 {}
+N 4160 350 4160 380 {}
+N 4160 120 4160 0 {}
+N 4160 180 4160 320 {}
+N 4120 150 4120 350 {}
+N 3980 280 4120 280 {}
+N 4160 280 4200 280 {}
+N 3000 370 3000 300 {}
+N 3000 430 3000 520 {}
+N 3000 520 4200 520 {}
+N 3200 620 3240 620 {}
+N 3200 720 3240 720 {}
+N 3200 820 3200 850 {}
+N 3200 520 3200 590 {}
+N 3200 650 3200 690 {}
+N 3200 750 3200 790 {}
+N 3000 700 3040 700 {}
+N 3000 800 3000 830 {}
+N 3000 960 3040 960 {}
+N 3000 1060 3000 1090 {}
+N 3000 730 3000 770 {}
+N 3000 745 3100 745 {}
+N 3100 745 3100 720 {}
+N 3100 720 3160 720 {}
+N 3000 990 3000 1030 {}
+N 3000 1005 3120 1005 {}
+N 3120 1005 3120 820 {}
+N 3120 820 3160 820 {}
+N 3480 620 3520 620 {}
+N 3980 620 4020 620 {}
+N 3700 620 3660 620 {}
+N 4200 620 4160 620 {}
+N 3480 520 3480 590 {}
+N 3700 520 3700 590 {}
+N 3480 650 3480 680 {}
+N 3480 680 3700 680 {}
+N 3700 680 3700 650 {}
+N 3980 520 3980 590 {}
+N 4200 520 4200 590 {}
+N 3980 650 3980 680 {}
+N 3980 680 4200 680 {}
+N 4200 680 4200 650 {}
+N 3540 680 3540 1200 {}
+N 3540 1200 3380 1200 {}
+N 4080 680 4080 720 {}
+T {bias} -200 -160 0 0 0.4 0.4 {}
+C {iopin.sym} -200 0 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -200 1440 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -200 165 0 0 {name=p3 lab=PD}
+C {opin.sym} 4460 560 0 0 {name=p4 lab=VBP}
+C {opin.sym} 4460 600 0 0 {name=p5 lab=VLP}
+C {opin.sym} 4460 640 0 0 {name=p6 lab=VLC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum size leaks least} 40 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 230 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 165 0 1 {name=l1 lab=PDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I0 / 4} 440 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two VGS for the cascode gates} 300 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamps VC, cascodes off} 160 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 300 0 1 {name=l2 lab=VSS}
+C {lab_pin.sym} 380 100 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} 240 300 0 0 {name=l4 lab=PD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamps VBP to VIN} 560 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 1 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias unit, W/L 4 for weak inversion} 800 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias unit} 1000 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 100 0 0 {name=l5 lab=PDB}
+C {lab_pin.sym} 620 160 0 0 {name=l6 lab=VBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 300 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {blocks M4 leakage
+in power-down} 800 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 400 0 0 {name=M5 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, VDS of M4
+near that of M3} 880 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 1 {name=M4 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 units, bulk at VSS,
+so I0 R = UT ln 8} 560 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 500 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit, weak inversion
+at I0 = 50 nA} 990 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 620 0 0 {name=R1 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=109 m=1}
+T {1.16 Mohm, PTAT over rppd} 800 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamps NB to VSS} 1140 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 300 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 840 400 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 720 500 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 740 300 0 0 {name=l10 lab=PDB}
+C {lab_pin.sym} 1080 500 0 0 {name=l11 lab=PD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {arms ST in power-down} 1340 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 180 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {arms ST on a supply ramp} 1040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M23 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 units, disarms ST
+once current flows} 1180 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {no disarm path in power-down} 1340 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up pull on VBP} 1600 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M21 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limits the pull to a few I0,
+off in power-down} 1600 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 300 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 1580 300 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 1280 100 0 0 {name=l14 lab=PDB}
+C {lab_pin.sym} 1280 400 0 0 {name=l15 lab=PDB}
+C {lab_pin.sym} 1480 400 0 0 {name=l16 lab=PDB}
+C {lab_pin.sym} 1200 210 0 0 {name=l17 lab=VIN}
+C {lab_pin.sym} 1320 430 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 1520 430 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1200 440 0 1 {name=l20 lab=NB}
+C {lab_pin.sym} 1520 240 0 0 {name=l21 lab=VBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=M43 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I0 / 4} 1940 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=M44 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.4 times wider than the M13 density needs,
+so NC sits 10 mV under NB} 1720 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=M45 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {density of M3} 1940 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 300 0 0 {name=M46 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamps VCR} 1660 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 300 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 1880 100 0 0 {name=l23 lab=VBP}
+C {lab_pin.sym} 1740 300 0 0 {name=l24 lab=PD}
+C {lab_pin.sym} 1920 430 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 1780 330 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 2060 230 0 1 {name=l27 lab=VCR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 100 0 1 {name=M15 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica: 8 in series of 8 limiter units,
+the current of one unit on 32 um2 for matching} 1700 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 200 0 1 {name=M57 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 300 0 1 {name=M58 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 400 0 1 {name=M59 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 500 0 1 {name=M60 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 1 {name=M61 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 700 0 1 {name=M62 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 800 0 1 {name=M63 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M57 to M63: replica stack, as M15} 1800 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 100 0 0 {name=l28 lab=VIN}
+C {lab_pin.sym} 2180 200 0 0 {name=l29 lab=VIN}
+C {lab_pin.sym} 2180 300 0 0 {name=l30 lab=VIN}
+C {lab_pin.sym} 2180 400 0 0 {name=l31 lab=VIN}
+C {lab_pin.sym} 2180 500 0 0 {name=l32 lab=VIN}
+C {lab_pin.sym} 2180 600 0 0 {name=l33 lab=VIN}
+C {lab_pin.sym} 2180 700 0 0 {name=l34 lab=VIN}
+C {lab_pin.sym} 2180 800 0 0 {name=l35 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=M38 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode unit, small so that
+little gate charge kicks VLC} 1840 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2220 1010 0 0 {name=R2 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=179 m=1}
+T {1.90 Mohm, IREP R2 sets
+the limiter VSD, PTAT} 1840 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1150 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {blocks leakage in power-down,
+1 um for headroom at VLCR} 1840 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1250 0 0 {name=M13 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, holds the sink
+at the VDS of M3} 1840 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1350 0 0 {name=M12 l=2u w=4.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 units, IREP = 0.1 uA, 0.5% wider
+to offset the stacked replica} 1840 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2250 900 0 1 {name=l36 lab=VIN}
+C {lab_pin.sym} 2280 1150 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 2280 1250 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 2180 1150 0 0 {name=l39 lab=PDB}
+C {lab_pin.sym} 2180 1350 0 0 {name=l40 lab=NB}
+C {sg13g2_pr/rhigh.sym} 2400 1150 0 0 {name=R4 w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=119 m=1}
+T {about 7 Mohm, keeps the cascode gate charge
+and VIN steps off R2} 2520 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 1250 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {1.0 pF to VIN, takes the cascode gate charge} 2480 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 1120 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamps VLC to VIN} 2760 1100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 1280 0 0 {name=l41 lab=VIN}
+C {lab_pin.sym} 2740 1090 0 0 {name=l42 lab=VIN}
+C {lab_pin.sym} 2700 1120 0 0 {name=l43 lab=PDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 60 0 0 {name=M33 l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 limiter units join the replica} 2520 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 150 0 0 {name=M39 l=0.25u w=6u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 cascode units for the boost} 2520 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 240 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {boost switch} 2520 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2500 150 0 1 {name=l44 lab=VIN}
+C {lab_pin.sym} 2500 240 0 1 {name=l45 lab=VIN}
+C {lab_pin.sym} 2420 150 0 0 {name=l46 lab=VLCR}
+C {lab_pin.sym} 2420 240 0 0 {name=l47 lab=BOOSTB}
+C {lab_pin.sym} 2320 500 0 1 {name=l48 lab=VLP}
+C {sg13g2_pr/cap_cmim.sym} 2580 360 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2680 360 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2780 360 0 0 {name=C9 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 360 0 0 {name=C10 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {4.1 pF to VIN in four units,
+takes the limiter channel charge} 2540 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2880 390 0 1 {name=l49 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 150 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamps VLP to VIN} 2960 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2920 150 0 0 {name=l50 lab=PDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 100 0 0 {name=M25 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias unit charges CT at I0} 3140 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3120 400 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {600 fF, boost ends
+once VLP has slewed} 3150 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {timer reset} 3240 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3080 100 0 0 {name=l51 lab=VBP}
+C {lab_pin.sym} 3120 430 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 3180 400 0 0 {name=l53 lab=PD}
+C {lab_pin.sym} 3220 430 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 100 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {BST = NOR of CT and PD, a slow edge} 3400 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 200 0 0 {name=M28 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long, limits the current while CT crosses} 3500 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 370 0 0 {name=M29 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 370 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3460 200 0 1 {name=l55 lab=VIN}
+C {lab_pin.sym} 3380 100 0 0 {name=l56 lab=PD}
+C {lab_pin.sym} 3580 370 0 0 {name=l57 lab=PD}
+C {lab_pin.sym} 3420 400 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 3620 400 0 0 {name=l59 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 150 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 350 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 380 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 3840 280 0 1 {name=l61 lab=BOOSTB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 150 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {BOOST, a sharp edge for the switches} 3860 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 350 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 380 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 4020 280 0 1 {name=l63 lab=BOOST}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 150 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {BOOSTD, rises after BOOST falls} 4080 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4140 350 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4160 380 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 4200 280 0 1 {name=l65 lab=BOOSTD}
+C {sg13g2_pr/rppd.sym} 3000 400 0 0 {name=R3 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=8 m=1}
+T {R2 / 20, carries the boost sink} 2700 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 620 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink drain switch, the long sink
+leaks at 70 C with its gate low} 3230 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 720 0 0 {name=M36 l=0.75u w=84u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, wide so that the sink
+keeps its VDS at fast and 0.9 V} 3230 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 820 0 0 {name=M35 l=2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 units, 20 x IREP} 3230 860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3240 620 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 3240 720 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 3200 850 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 3160 620 0 0 {name=l69 lab=BOOST}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 700 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {connects the cascode gate
+to VCR in the boost} 2700 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 800 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {and off VCR afterwards} 2800 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 960 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {connects the sink gate
+to NB in the boost} 2700 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1060 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns the sink off by its gate,
+so its channel charge stays off NB} 3080 1100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3040 700 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 3040 960 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 3000 670 0 0 {name=l72 lab=VCR}
+C {lab_pin.sym} 2960 700 0 0 {name=l73 lab=BOOST}
+C {lab_pin.sym} 2960 800 0 0 {name=l74 lab=BOOSTD}
+C {lab_pin.sym} 2960 960 0 0 {name=l75 lab=BOOST}
+C {lab_pin.sym} 2960 1060 0 0 {name=l76 lab=BOOSTD}
+C {lab_pin.sym} 3000 830 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 3000 930 0 0 {name=l78 lab=NB}
+C {lab_pin.sym} 3000 1090 0 0 {name=l79 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 620 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VLB equals VLC in the boost, no DC current} 3420 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 620 0 1 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 620 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives VLCR as well,
+R2 alone would take microseconds} 3940 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4220 620 0 1 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 620 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 4020 620 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 3660 620 0 0 {name=l82 lab=VIN}
+C {lab_pin.sym} 4160 620 0 0 {name=l83 lab=VIN}
+C {lab_pin.sym} 3440 620 0 0 {name=l84 lab=BOOST}
+C {lab_pin.sym} 3740 620 0 1 {name=l85 lab=BOOSTB}
+C {lab_pin.sym} 3940 620 0 0 {name=l86 lab=BOOST}
+C {lab_pin.sym} 4240 620 0 1 {name=l87 lab=BOOSTB}
+C {lab_pin.sym} 3200 1200 0 1 {name=l88 lab=VLC}
+C {lab_pin.sym} 2300 1080 0 1 {name=l89 lab=VLCR}
+C {lab_pin.sym} 4080 720 0 1 {name=l90 lab=VLCR}
