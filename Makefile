@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout extracted plot main test unit smoke ranges crossings same-circuit clean
+.PHONY: all netlists controller layout extracted plot schematics main test unit smoke ranges crossings same-circuit clean
 
 all: netlists controller layout extracted
 
@@ -49,6 +49,25 @@ plot: doc/power_core_layout.png
 
 doc/power_core_layout.png: build/layout/power_core.gds layout/plot_power_core.py
 	klayout -zz -r layout/plot_power_core.py -rd gds=$< -rd png=$@
+
+# Pictures of the leaf schematics for the notes. xschem writes PNG only with a display,
+# so it writes SVG here and rsvg-convert (Debian's librsvg2-bin) makes the PNG.
+PICTURES := bias comparator ladder nonoverlap
+SIZE_bias := 4000 1400
+SIZE_comparator := 3000 1000
+SIZE_ladder := 1600 1800
+SIZE_nonoverlap := 3000 1300
+
+schematics: $(PICTURES:%=doc/schematics/%.png)
+
+doc/schematics/%.png: cells/%.sch
+	@mkdir -p build/schematics doc/schematics "$${HOME:-/tmp}/.xschem"
+	@echo "picture $*"
+	@PDK=$(KIT) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command 'xschem print svg $(abspath build/schematics/$*.svg) $(SIZE_$*)' $< \
+		> build/schematics/$*.log 2>&1 || { cat build/schematics/$*.log; exit 1; }
+	@test -s build/schematics/$*.svg || { cat build/schematics/$*.log; echo "$@: xschem wrote no SVG"; exit 1; }
+	@rsvg-convert -b white build/schematics/$*.svg -o $@
 
 # Extract the drawn core and fold its fingers back into multi-finger devices,
 # which simulate several times faster than one device a finger

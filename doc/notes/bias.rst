@@ -11,6 +11,11 @@ On release of PD the start-up node ST, armed high during power-down, pulls VBP d
 
 In power-down (PD high) VBP, VLP and VLC are clamped to VIN, NB, VC and VCR to VSS, and the timer is reset. Minimum-length NMOS switches driven by PDB or BOOST open the cascoded branches, because the wide long-channel NMOS leak several nanoamperes each at 70 C even with their gates at VSS.
 
+The schematic is drawn with wires, VIN at the top and VSS at the bottom, with the core, the start-up, the replica and the boost from left to right. Labels stand on ports and on the nets that cross the sheet: PDB, NB, VCR, VLCR, BOOST, BOOSTB and BOOSTD. ``make schematics`` draws the picture below. xschem writes it as SVG, because it writes PNG only with a display, and rsvg-convert turns that into doc/schematics/bias.png.
+
+.. image:: ../schematics/bias.png
+   :width: 100%
+
 Ports
 -----
 

@@ -11,6 +11,11 @@ A differential-to-single-ended stage reads both decision nodes. Two NMOS with 0.
 
 While EN is low, a PMOS switch opens the tail and a PMOS holds Y at VIN, so OUT is low and no tail current flows. The second stage is then off as well, because the decision nodes fall to VSS.
 
+The schematic is drawn with wires, VIN at the top and VSS at the bottom, the pair and its loads in the middle and the output stage on the right. Labels stand only on ports. ``make schematics`` draws the picture below. xschem writes it as SVG, because it writes PNG only with a display, and rsvg-convert turns that into doc/schematics/comparator.png.
+
+.. image:: ../schematics/comparator.png
+   :width: 100%
+
 Ports
 -----
 

@@ -5,6 +5,11 @@ The nonoverlap cell (cells/nonoverlap.sch) turns the controller's PHI into the t
 
 Each phase request is a three-input NAND of the phase (PHI or its inverse), RUN and CMP. The two requests drive a cross-coupled NOR pair, and each NOR takes the far phase back from its buffered output through a chain of four long-channel inverters. Because the feedback is taken after the output buffers, the dead time holds at the outputs and not only inside the latch.
 
+The schematic is drawn with wires in one band a phase, each with VIN above and VSS below. Labels stand on ports, on the rails between the bands and on the delayed phases d1 and d2, which cross the sheet. ``make schematics`` draws the picture below. xschem writes it as SVG, because it writes PNG only with a display, and rsvg-convert turns that into doc/schematics/nonoverlap.png.
+
+.. image:: ../schematics/nonoverlap.png
+   :width: 100%
+
 Ports
 -----
 

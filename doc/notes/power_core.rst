@@ -100,6 +100,8 @@ Sizes
 
 The core is drawn (see Layout), so its plate and wiring loads come from extraction and the schematic carries no estimated loads.
 
+In the schematic CF1 and CF2 are instance arrays, CF1[79:0] and CF2[79:0], of one 28.8 um unit, so the netlist names the units XCF1[79] to XCF2[0]. LVS and the extraction match the arrays by connection, not by name.
+
 At Vout the PMOS of a transmission gate is nearly off and the NMOS has only VIN - 0.4 V of gate drive. At the slow corner a minimum-length NMOS with 1 um fingers needs 300 kohm um there. The reverse short-channel effect lowers the threshold of longer devices, and 5 um fingers at 0.35 um need 14 kohm um.
 
 At 2/3, slow and 0.9 V the top plate starts P1 near 0.6 V, which leaves 0.3 V for the stack of A or B. The limiter takes 0.10 V, the cascode about 0.1 V to stay saturated and the switch 20 mV, so the stack stays a current source through P1.

@@ -102,6 +102,14 @@ Draw and extract the power core, and plot its layout to doc/power_core_layout.pn
 
     make layout extracted plot
 
+Draw the pictures of the leaf schematics into doc/schematics (this needs rsvg-convert from librsvg2-bin):
+
+    make schematics
+
+Check that each cell's netlist is still the same circuit as in another revision (SAME_AS, default HEAD). netgen must find a unique match with equal sizes, and every device keeps its parameters. The check stays outside CI:
+
+    make same-circuit SAME_AS=60d9073
+
 Two longer runs stay outside CI, and their results are recorded in the notes, misses too. `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst).
 
 ## Limits of use
