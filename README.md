@@ -108,6 +108,14 @@ Run the controller's reset test and logic bench in Icarus, and take the controll
 
     make reset logic flow
 
+Draw the pictures of the leaf schematics into doc/schematics (this needs rsvg-convert from librsvg2-bin):
+
+    make schematics
+
+Check that each cell's netlist is still the same circuit as in another revision (SAME_AS, default HEAD). netgen must find a unique match with equal sizes, and every device keeps its parameters. The check stays outside CI:
+
+    make same-circuit SAME_AS=60d9073
+
 Two longer runs stay outside CI, and their results are recorded in the notes, misses too. `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst). `make regeneration` simulates the PDK's flop that samples CMP at the slow corner, for the synchroniser's MTBF (doc/notes/controller.rst).
 
 ## Limits of use
