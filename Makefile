@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout extracted plot main test unit smoke ranges crossings clean
+.PHONY: all netlists controller layout extracted plot main test unit smoke ranges crossings records clean
 
 all: netlists controller layout extracted
 
@@ -97,6 +97,12 @@ test: all unit smoke
 ranges: all
 	signoff sim benches/ranges.toml drop_high --corner typical
 	signoff sim benches/ranges.toml drop_low --corner typical
+
+# Line drops, efficiency against load and load steps at the ends of the Vref range, from the
+# real-number model with block runs at each corner, outside CI; the tables land in doc/records
+records: all
+	signoff sim benches/records.toml records --corner typical,slow,fast --at vdd=1.0 -j 3 --out build/records
+	$(PYTHON) -m measure.model_records --collect build/records
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI.
 # Every result is kept in build/crossings.log, misses too, and the target fails on a miss.
