@@ -16,7 +16,7 @@ module sc_plant (
 );
 
     localparam int NODES = 5;
-    localparam int T1 = 0, B1 = 1, T2 = 2, B2 = 3, VO = 4;
+    localparam int T1 = 0, B1 = 1, T2 = 2, B2 = 3, VO = 4, SUPPLY = -1, GROUND = -2;
     localparam int LIMITER_POINTS = 18;
     localparam int SINK_POINTS = 8;
     localparam real QUARTER_NS = 96.15;
@@ -206,7 +206,7 @@ module sc_plant (
         sink_current = 1e-6 * iload_ua * ratio;
     endfunction
 
-    // Stamp a conductance between two nodes, -1 for VIN and -2 for VSS
+    // Stamp a conductance between two nodes or a node and a rail
     task automatic stamp(input int a, input int b, input real resistance_kohm);
         real g;
         g = 1e-3 / resistance_kohm;
@@ -216,10 +216,11 @@ module sc_plant (
             matrix[a][b] -= g;
             matrix[b][a] -= g;
         end
-        if (a >= 0 && b == -1) rhs[a] += g * vin;
-        if (b >= 0 && a == -1) rhs[b] += g * vin;
+        if (a >= 0 && b == SUPPLY) rhs[a] += g * vin;
+        if (b >= 0 && a == SUPPLY) rhs[b] += g * vin;
     endtask
 
+    // Stamp a capacitor for backward Euler, to another node or to ground
     task automatic stamp_capacitor(input int a, input int b, input real farad, input real dt);
         real c;
         c = farad / dt;
@@ -236,7 +237,7 @@ module sc_plant (
 
     // One backward Euler step of dt seconds with the switches in force
     task automatic step(input real dt);
-        real current, slope, resistance_c, solved [0:NODES-1], factor, charge;
+        real current, slope, resistance_c, solved [0:NODES-1], factor, drawn, charge;
 
         for (int r = 0; r < NODES; r++) begin
             rhs[r] = 0.0;
@@ -247,14 +248,13 @@ module sc_plant (
         // capacitors
         stamp_capacitor(T1, B1, cfly_pf * 1e-12, dt);
         stamp_capacitor(T2, B2, cfly_pf * 1e-12, dt);
-        stamp_capacitor(T1, -1, top_plate_ff * 1e-15, dt);
-        stamp_capacitor(T2, -1, top_plate_ff * 1e-15, dt);
-        stamp_capacitor(B1, -1, bottom_plate_ff * 1e-15, dt);
-        stamp_capacitor(B2, -1, bottom_plate_ff * 1e-15, dt);
-        stamp_capacitor(VO, -1, cout_pf * 1e-12 + vout_plate_ff * 1e-15, dt);
+        stamp_capacitor(T1, GROUND, top_plate_ff * 1e-15, dt);
+        stamp_capacitor(T2, GROUND, top_plate_ff * 1e-15, dt);
+        stamp_capacitor(B1, GROUND, bottom_plate_ff * 1e-15, dt);
+        stamp_capacitor(B2, GROUND, bottom_plate_ff * 1e-15, dt);
+        stamp_capacitor(VO, GROUND, cout_pf * 1e-12 + vout_plate_ff * 1e-15, dt);
 
         // limiters A and B, linearised about the last step
-        charge = 0.0;
         if (closed[SA]) begin
             current = limiter_current(vin - node[T1], 1'b0);
             slope = limiter_slope(vin - node[T1], 1'b0);
@@ -279,9 +279,9 @@ module sc_plant (
         if (closed[SE]) stamp(B2, VO, r_e_kohm);
         if (closed[SF]) stamp(T1, VO, r_f_kohm);
         if (closed[SG]) stamp(T2, VO, r_g_kohm);
-        if (closed[SH]) stamp(B1, -2, r_h_kohm);
-        if (closed[SI]) stamp(B2, -2, r_i_kohm);
-        if (pd || disch) stamp(VO, -2, r_discharge_kohm);
+        if (closed[SH]) stamp(B1, GROUND, r_h_kohm);
+        if (closed[SI]) stamp(B2, GROUND, r_i_kohm);
+        if (pd || disch) stamp(VO, GROUND, r_discharge_kohm);
 
         // load sink, linearised
         current = sink_current(node[VO]);
@@ -305,9 +305,12 @@ module sc_plant (
         end
 
         // Count the charge from VIN and into the load
-        if (closed[SA]) charge += limiter_current(vin - node[T1], 1'b0) - limiter_slope(vin - node[T1], 1'b0) * (solved[T1] - node[T1]);
-        if (closed[SB]) charge += limiter_current(vin - node[T2], 1'b1) - limiter_slope(vin - node[T2], 1'b1) * (solved[T2] - node[T2]);
-        charge = (charge + iq_ua * 1e-6) * dt * 1e12;
+        drawn = iq_ua * 1e-6;
+        if (closed[SA])
+            drawn += limiter_current(vin - node[T1], 1'b0) - limiter_slope(vin - node[T1], 1'b0) * (solved[T1] - node[T1]);
+        if (closed[SB])
+            drawn += limiter_current(vin - node[T2], 1'b1) - limiter_slope(vin - node[T2], 1'b1) * (solved[T2] - node[T2]);
+        charge = drawn * dt * 1e12;
         charge_in_pc += charge;
         quarter_charge_pc += charge;
         energy_in_pj += charge * vin;

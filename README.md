@@ -62,6 +62,8 @@ The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS 
 | Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: lowest Vout, band Vref - 30 mV | at least 0.32 | 0.33067 | V | typical vdd=1.2 | 0.33067 | 0.33067 | met on the schematic | extracted core, other blocks schematic |
 | Vref 350 mV, Vin 1.2 V, two steps down to 1/3 at 3 uA, then 9 uA: highest Vout, band Vref + 30 mV | at most 0.38 | 0.35849 | V | typical vdd=1.2 | 0.35849 | 0.35849 | met on the schematic | extracted core, other blocks schematic |
 
+The model rows were measured after that run, outside `make test`, with `signoff sim signoff/sc_converter.toml model --corner typical,slow,fast --at vdd=1.0` at commit b528ad8: the real-number model's mean VOUT on the load step agrees with the transistors within 1.73, 1.76 and 1.40 mV at typical, slow and fast (at most 5), and the model alone stays within 19.7 mV of Vref at 350 mV and 16.2 mV at 500 mV (stretch, at most 30). The own row model_loop_latency reads 54.7, 75.2 and 42.7 ns (at most 110) from `signoff sim ... model_only` on the same commit. doc/notes/model.rst describes the model and gives these runs.
+
 ## Layout
 
 The power stage, the bias cell and the nonoverlap generator are drawn by short Magic Tcl scripts in layout/, from the PDK's device generators, and `make layout` writes their GDS into build/layout. In the power stage the two flying capacitors are equal arrays of 80 MIM units each, mirrored about a centre row of drivers and switches, and the limiters of A and B are one interdigitated PMOS. The whole-circuit benches simulate the power stage as Magic extracts it (capacitance only), with the fingers of each transistor folded back into one device. The drawn bias and nonoverlap are simulated extracted only on the power stage's own bench (signoff/power_core.toml).
@@ -84,7 +86,7 @@ The plot is drawn by `make plot` from the GDS of layout/power_core.tcl.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45, xschem, Verilator (for `ngspice vlnggen`), Magic, Netgen and KLayout (for the drawn core), GNU make, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT. Sign-off is done by `signoff`, the project's sign-off tool, which runs every bench at the corners of the locked limits and judges each figure. It also holds the drawn core to the kit's DRC deck, matches it against its schematic and extracts it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and the converter is not signed off yet.
+The project needs these tools on the machine: ngspice 45, xschem, Verilator (for `ngspice vlnggen`), Icarus Verilog (for the real-number model), Magic, Netgen and KLayout (for the drawn core), GNU make, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT. Sign-off is done by `signoff`, the project's sign-off tool, which runs every bench at the corners of the locked limits and judges each figure. It also holds the drawn core to the kit's DRC deck, matches it against its schematic and extracts it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and the converter is not signed off yet.
 
 ## Commands
 
@@ -102,7 +104,7 @@ Draw and extract the power core, and plot its layout to doc/power_core_layout.pn
 
     make layout extracted plot
 
-Two longer runs stay outside CI, and their results are recorded in the notes, misses too. `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst).
+Three longer runs stay outside CI, and their results are recorded in the notes, misses too. `make records` runs the real-number model, with block runs at each corner, through the line drops at both ends of the Vref range, the load step at Vref 350 and 500 mV and the efficiency against load, and writes doc/records (doc/notes/model.rst). `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst).
 
 ## Limits of use
 
@@ -129,7 +131,8 @@ The IP holds about 403,000 µm² of MIM capacitor (the 400 pF output capacitor, 
 | layout | the Magic scripts that draw power_core, bias and nonoverlap, the finger folding of the core's extraction, and the plot |
 | spice | the hand-written top level, sc_converter |
 | rtl | the controller and its cosimulation wrapper |
-| benches | ngspice testbenches, and their includes for the controller, the load and the sources |
+| model | the real-number model of the converter in SystemVerilog, around the controller's RTL |
+| benches | ngspice testbenches, their includes for the controller, the load and the sources, and the model's testbench |
 | measure | the measurements that turn a bench's waveforms into figures |
 | signoff | the sign-off configuration, the locked limits and the list of open items |
-| doc | the design review and the notes on design failures |
+| doc | the design review, the notes on design failures and the model's records |
