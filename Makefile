@@ -67,7 +67,7 @@ doc/schematics/%.png: cells/%.sch
 		--command 'xschem print svg $(abspath build/schematics/$*.svg) $(SIZE_$*)' $< \
 		> build/schematics/$*.log 2>&1 || { cat build/schematics/$*.log; exit 1; }
 	@test -s build/schematics/$*.svg || { cat build/schematics/$*.log; echo "$@: xschem wrote no SVG"; exit 1; }
-	@rsvg-convert -b white build/schematics/$*.svg -o $@
+	@rsvg-convert -b white -z 0.5 build/schematics/$*.svg -o $@
 
 # Extract the drawn core and fold its fingers back into multi-finger devices,
 # which simulate several times faster than one device a finger

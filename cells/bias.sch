@@ -310,12 +310,12 @@ C {lab_pin.sym} 1320 430 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1520 430 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1200 440 0 1 {name=l20 lab=NB}
 C {lab_pin.sym} 1520 240 0 0 {name=l21 lab=VBP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=M43 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I0 / 4} 1940 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=M44 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=M43 l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I0 / 2, fast boost cascode gate} 1940 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=M44 l=1u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1.4 times wider than the M13 density needs,
 so NC sits 10 mV under NB} 1720 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=M45 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=M45 l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {density of M3} 1940 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 300 0 0 {name=M46 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clamps VCR} 1660 180 0 0 0.2 0.2 {}
@@ -356,9 +356,9 @@ T {blocks leakage in power-down,
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1250 0 0 {name=M13 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode, holds the sink
 at the VDS of M3} 1840 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1350 0 0 {name=M12 l=2u w=4.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2 units, IREP = 0.1 uA, 0.5% wider
-to offset the stacked replica} 1840 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1350 0 0 {name=M12 l=2u w=4.06u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 units, IREP = 0.1 uA, 1.5% wider
+to offset the stacked replica and wiring} 1840 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2250 900 0 1 {name=l36 lab=VIN}
 C {lab_pin.sym} 2280 1150 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 2280 1250 0 1 {name=l38 lab=VSS}

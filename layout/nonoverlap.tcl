@@ -113,8 +113,8 @@ proc half {k phase far} {
         nand$k [list 0.6 0.5 0.13 [list $phase RUN CMP] [list req${k}b - - VSS] [list VIN req${k}b VIN req${k}b]] \
         nor$k [list 0.3 1.0 0.13 [list req${k}b $far] [list n$k VSS n$k] [list VIN - n$k]] \
         buffer$k [list 0.6 1.2 0.13 [list n$k P${k}B] [list P${k}B VSS P$k] [list P${k}B VIN P$k]] \
-        delay${k}a [list 0.3 0.3 1.0 [list P$k d${k}_1] [list d${k}_1 VSS d${k}_2] [list d${k}_1 VIN d${k}_2]] \
-        delay${k}b [list 0.3 0.3 1.0 [list d${k}_2 d${k}_3] [list d${k}_3 VSS d$k] [list d${k}_3 VIN d$k]]]
+        delay${k}a [list 0.3 0.3 0.5 [list P$k d${k}_1] [list d${k}_1 VSS d${k}_2] [list d${k}_1 VIN d${k}_2]] \
+        delay${k}b [list 0.3 0.3 0.5 [list d${k}_2 d${k}_3] [list d${k}_3 VSS d$k] [list d${k}_3 VIN d$k]]]
 }
 set stages [concat \
     {phase {0.3 0.6 0.13 {PHI} {VSS phib} {VIN phib}}} \

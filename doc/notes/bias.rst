@@ -463,7 +463,34 @@ The bias bench (benches/bias.sp) was run outside the sign-off, with ngspice on o
      - 7.2
      - 7.1
 
-The levels and currents of the drawn cell agree with the schematic within 1% (VLC within 6 mV at slow, where it still relaxes at 20 us). Start-up is slower, and at slow it misses the 4 us limit. With every wiring capacitor taken out of the extraction, startup_us is 3.29 us at slow and 1.88 us at fast, so the difference is the wiring load. At fast, taking out only the 13 fF on ST gives 1.94 us. At slow, taking out only the 50 fF on VCR and VCB gives 3.49 us, because VCR charges the gate of the boost cascode M36 with I0 / 4 and the boost sink is starved until it has. At fast, the start-up hangs on the load of ST, which sets how long the start-up pull runs and how far the bias current overshoots, and the boost sink mirrors that overshoot into VLB and VLC. The bias_start_up row is judged on the schematic as long as signoff/sc_converter.toml has no layout for the bias cell, and it is left open for the drawn cell.
+The levels and currents of the drawn cell agree with the schematic within 1% (VLC within 6 mV at slow, where it still relaxes at 20 us). Start-up is slower, and at slow it misses the 4 us limit. With every wiring capacitor taken out of the extraction, startup_us is 3.29 us at slow and 1.88 us at fast, so the difference is the wiring load. At fast, taking out only the 13 fF on ST gives 1.94 us. At slow, taking out only the 50 fF on VCR and VCB gives 3.49 us, because VCR charges the gate of the boost cascode M36 with I0 / 4 and the boost sink is starved until it has. At fast, the start-up hangs on the load of ST, which sets how long the start-up pull runs and how far the bias current overshoots, and the boost sink mirrors that overshoot into VLB and VLC. The VCR branch now carries I0 / 2 instead of I0 / 4: M43, M44 and M45 each have two fingers of their former size, so VCR keeps its level and the boost cascode gate charges twice as fast. With M12 a further 0.5% wider (1.5% over two units), ``signoff sim`` of the bias bench on the drawn cell gives these figures, and signoff/sc_converter.toml now simulates the drawn cell as Magic extracts it in every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Drawn cell, VCR at I0 / 2
+     - Slow, 0.9 V
+     - Typical, 1.0 V
+     - Fast, 1.2 V
+   * - startup_us
+     - 3.06
+     - 2.53
+     - 2.67
+   * - ramp_startup_us
+     - 3.26
+     - 1.57
+     - 1.65
+   * - iin_ua
+     - 0.199
+     - 0.249
+     - 0.341
+   * - ilim_ua
+     - 12.38
+     - 15.14
+     - 18.48
+
+The typical and fast figures were run before M12 was widened by the last 0.5%, so their ilim_ua reads about 0.5% low. The extra branch current costs 11 nA from VIN at slow.
 
 Design failures
 ---------------
@@ -529,4 +556,4 @@ Timer and boost upset by the tracks
    In the first drawing every track ran at a pitch of 0.6 um to risers at the left edge, so BST coupled 116 fF into CT, BOOST 42 fF into VLC and VLB 64 fF into VLC. On the bias bench at typical VLP slewed about 1 us late and VLC was 35 mV off its final value at 20 us. The tracks now sit at 1.2 um with shields next to the swinging nets, the risers stand beside their pins, and the coupling from a swinging net into CT, ST, NB or VCR is at most 4.4 fF. VLC and VLCR keep 18 fF and 15 fF to VLB, which the boost joins to them through transmission gates.
 
 Start-up slowed by the wiring load
-   With shields on both sides of every track, the nets with the weakest drive carried several times their device load: ST 174 fF against the 24 fF of C2 that arms it on a supply ramp, and VCR and VCB 129 fF together, which slowed the rise of the boost cascode gate by a third at slow. At typical VLC was still moving at 20 us. The start-up and timer devices now sit under C2 and C3, the devices of each slow bias node sit together, the drains of M23 reach ST in the gate channel, and quiet bias nets have no shields. ST, VCR and VCB now carry 13, 22 and 28 fF. Start-up at slow is still 4.2 us against 4 us (see Extracted against schematic), which is open.
+   With shields on both sides of every track, the nets with the weakest drive carried several times their device load: ST 174 fF against the 24 fF of C2 that arms it on a supply ramp, and VCR and VCB 129 fF together, which slowed the rise of the boost cascode gate by a third at slow. At typical VLC was still moving at 20 us. The start-up and timer devices now sit under C2 and C3, the devices of each slow bias node sit together, the drains of M23 reach ST in the gate channel, and quiet bias nets have no shields. ST, VCR and VCB now carry 13, 22 and 28 fF. Start-up at slow was still 4.2 us against 4 us, and the VCR branch at I0 / 2 brings it to 3.06 us (see Extracted against schematic).

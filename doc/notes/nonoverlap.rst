@@ -64,13 +64,13 @@ Every device is sg13_lv at 0.13 um unless the table says otherwise.
      - 0.6 / 1.2 um
      - nine driver inputs and wiring, about 30 fF per phase
    * - delay chains, four stages each
-     - 0.3 / 0.3 um, 1 um long
+     - 0.3 / 0.3 um, 0.5 um long
      - set the dead time
 
 Results
 -------
 
-These figures come from the schematic with the power core as load, run in scratch decks outside the sign-off.
+These figures come from the schematic with the power core as load, run in scratch decks outside the sign-off, with the earlier 1 um delay chains. The chains now have 0.5 um channels, which are tuned against the extraction (see Extraction), so on the schematic alone the dead time is shorter than in this table.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,26 @@ The wiring lengthens the dead time, because the delay chains drive only two gate
      - 5.4 ns
      - 3.7 ns
 
-The longer dead time still keeps both phases apart and costs about 4% of a 192 ns phase at slow. If the schematic figure is wanted back, the delay chains must be retuned against the extraction, for example with shorter channels. The figures in Results are from the schematic and were not run again on the extraction.
+The longer dead time cost about 2% of ION at 2/3 and slow, so the delay chains were retuned against the extraction. With 0.5 um channels in place of 1 um, the same deck gives these dead times (P2 falling to P1 rising, then P1 falling to P2 rising):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist, 0.5 um chains
+     - Slow, 0.9 V
+     - Typical, 1.0 V
+     - Fast, 1.2 V
+   * - schematic
+     - 2.3 ns
+     - 1.4 ns
+     - 0.9 ns
+   * - extracted
+     - 5.0, 4.8 ns
+     - 2.9, 2.9 ns
+     - 1.8, 1.8 ns
+
+Channels of 0.4 um gave 4.5, 2.6 and 1.6 ns on the extraction, and 0.5 um was kept for the margin at fast. Since then the whole-circuit benches of signoff/sc_converter.toml simulate the drawn generator as Magic extracts it.
 
 Checks
 ~~~~~~
@@ -191,4 +210,4 @@ P1 next to P1B
    With the output tracks in the order P1B, P1, P2B, P2 the extraction gave 7.1 fF between P1 and P1B, which switch at the same time in opposite directions. P2B now lies between them, which left 4.1 fF, and 2.2 fF once the risers were moved apart (below).
 
 Dead time doubled by the delay chain wiring
-   The first extraction gave 6.5 ns of dead time at typical against 2.9 ns on the schematic. The two risers of each delay pair stood 0.6 um apart over 18 um, and consecutive chain nodes, which switch in opposite directions, had 3.5 fF between them. The risers now stand over their own drain stripes, 2.8 um apart, which brings that coupling to 0.6 fF and the dead time to 5.4 ns. Sharing the local gate tracks took the gate channel from 15 tracks to 12, which changed the dead time by less than 0.1 ns. The remaining growth comes from the chain nodes' capacitance to the supplies and from each inverter's input-to-output coupling inside its delay pair (1.6 fF between P1 and d1_1), which moving the risers into the gaps between stages did not reduce. It is open (see Extraction).
+   The first extraction gave 6.5 ns of dead time at typical against 2.9 ns on the schematic. The two risers of each delay pair stood 0.6 um apart over 18 um, and consecutive chain nodes, which switch in opposite directions, had 3.5 fF between them. The risers now stand over their own drain stripes, 2.8 um apart, which brings that coupling to 0.6 fF and the dead time to 5.4 ns. Sharing the local gate tracks took the gate channel from 15 tracks to 12, which changed the dead time by less than 0.1 ns. The remaining growth comes from the chain nodes' capacitance to the supplies and from each inverter's input-to-output coupling inside its delay pair (1.6 fF between P1 and d1_1), which moving the risers into the gaps between stages did not reduce. The chains now have 0.5 um channels, which bring the extracted dead time back to about the schematic figure of the 1 um chains (see Extraction).
