@@ -23,13 +23,15 @@ COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 NAMES = {"typical": "typical (tt, 27 C)", "slow": "slow (ss, 0 C)", "fast": "fast (ff, 70 C)"}
 
 # Netlist of each bench's figures
-WHOLE = "extracted core, other blocks schematic"
+WHOLE = "extracted power_core, bias and nonoverlap; comparators and ladder schematic"
 NETLIST = {
     "load_step": WHOLE, "line_step": WHOLE, "efficiency": WHOLE, "wake_up": WHOLE,
     "pd_current": WHOLE, "iq": WHOLE, "pd_pulse": WHOLE, "third": WHOLE,
-    "core": "extracted core",
-    "comparator": "schematic", "bias": "schematic", "ilim": "schematic",
-    "model": "model, against the load step with the extracted core",
+    "core": "extracted power_core, bias and nonoverlap",
+    "comparator": "schematic", "bias": "extracted bias",
+    "ilim": "extracted bias, limiter devices of the bench",
+    "model": "model, against the transistor load step",
+    "model_only": "model, with block runs of extracted cells",
     "logic": "RTL in Icarus, around the model",
     "logic_reset": "RTL in Icarus",
     "flow": "controller routed by the stock OpenROAD flow",
