@@ -20,7 +20,7 @@ A power stage of nine switches and two 100 pF flying capacitors moves charge int
 
 ## Results
 
-The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit COMMIT, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V and the loop latency in the model. The ILIM mismatch row is missed and stands in signoff/pending, so the converter's configuration gives SIGNOFF OPEN. All four planted faults were caught.
+The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit bcc8ebf, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V and the loop latency in the model. The ILIM mismatch row is missed and stands in signoff/pending, so the converter's configuration gives SIGNOFF OPEN. All four planted faults were caught.
 
 The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors, an LVS match and extraction for power_core, bias and nonoverlap, its row ION at 1/2 (at most 40 µA) on extracted cells only, and its layout fault.
 
@@ -99,7 +99,7 @@ Run the tests, which is what CI does (build everything, run the measurement test
 
     make test
 
-`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 34.6 minutes of wall time and 169.5 CPU minutes (the CPU time of .ci/run's children, which includes the package installs), so a 2-core machine needs about 85 minutes. That is above the 150 CPU minutes aimed at, mainly because the benches now simulate the extracted power stage.
+`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 61.8 minutes of wall time and 362 CPU minutes (the CPU time of .ci/run's children, which includes the package installs). That is twice the 180 CPU minutes allowed, and a 2-core machine would need about 3 hours, past CI's 120 minutes. The whole-circuit benches took about twice as long as in the run before, when the bias cell and the nonoverlap generator were still simulated from their schematics (load step 46 against 25 minutes over its three corners, by the run folders' times), and the model bench adds about 50 minutes, most of it its own transistor load step. Cutting this back is open.
 
 Draw and extract the power core, and plot its layout to doc/power_core_layout.png:
 

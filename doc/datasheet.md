@@ -137,12 +137,12 @@ A fast fall of VIN can take VOUT below the band at the ends of the Vref range, b
 | 500 mV | 6 µA | 1/2 | 436.2 mV | 470 mV |
 | 350 mV | 3 µA | 1/3 | 302.9 mV | 320 mV |
 
-At Vref 400 mV the same drop stays within the band at every corner (the line-step row).
+The model's records (`make records`, doc/records/model_cases.csv, model) give 433.3 to 438.8 mV at Vref 500 mV and 295.4 to 315.6 mV at Vref 350 mV over the three corners. At Vref 400 mV the same drop stays within the band at every corner (the line-step row).
 
 On slow silicon at 0 °C the stage cannot hold Vref above about 470 mV with VIN at 0.9 V. At Vref 500 mV it carries 6.3 µA at 2/3, so with 9 µA VOUT settles at about 482 mV, set by the switches' headroom. From 0.95 V of VIN it carries 16.5 µA at 500 mV.
 
 A step-down decision is kept until the stage next runs, so a fall of VIN after the check at no load can take VOUT to 433.5 mV at Vref 500 mV and typical when the load returns.
 
-The limiter current of A and B varies by 13% (sigma over mean, fixed-seed mismatch at typical), against 3% planned. A part whose limiter current is low wakes up more slowly: at slow with the lowest of 20 samples (19% below nominal) the wake-up took 35.8 µs on the schematic against 30 µs.
+The limiter current of A and B varies by 9.5% (sigma over mean of 20 fixed-seed mismatch samples at typical, with the drawn bias), against 3% planned. A part whose limiter current is low wakes up more slowly: at slow with the lowest of 20 samples of an earlier bias cell (19% below nominal) the wake-up took 35.8 µs on the schematic against 30 µs.
 
 No noise figure is given. ngspice's devices are silent in transient, and no .noise estimate of the clocked loop was made.
