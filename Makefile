@@ -69,14 +69,22 @@ doc/schematics/%.png: cells/%.sch
 	@test -s build/schematics/$*.svg || { cat build/schematics/$*.log; echo "$@: xschem wrote no SVG"; exit 1; }
 	@rsvg-convert -b white -z 0.5 build/schematics/$*.svg -o $@
 
-# Extract the drawn core and fold its fingers back into multi-finger devices,
+# Extract each drawn cell and fold its fingers back into multi-finger devices,
 # which simulate several times faster than one device a finger
-extracted: build/extracted/power_core_folded.spice
+DRAWN := power_core bias nonoverlap
+extracted: $(DRAWN:%=build/extracted/%_folded.spice)
 
-build/extracted/power_core_folded.spice: build/layout/power_core.gds build/xschem/power_core.spice layout/fold_fingers.py
-	@echo "extract power_core"
-	@signoff extract signoff/power_core.toml power_core -D folded= --out build/layout/extract > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	@$(PYTHON) -m layout.fold_fingers build/extracted/power_core.spice $@
+# the folded netlist's variable in signoff/power_core.toml, set empty to get Magic's netlist
+FOLDED_VAR_power_core := folded
+FOLDED_VAR_bias := bias_folded
+FOLDED_VAR_nonoverlap := nonoverlap_folded
+
+build/extracted/%_folded.spice: build/layout/%.gds build/xschem/%.spice layout/fold_fingers.py
+	@echo "extract $*"
+	@signoff extract signoff/power_core.toml $* -D $(FOLDED_VAR_$*)= --out build/layout/extract_$* \
+		> build/layout/extract_$*.log 2>&1 || { cat build/layout/extract_$*.log; exit 1; }
+	@test -s build/extracted/$*.spice || { cat build/layout/extract_$*.log; echo "$@: no extraction of $*"; exit 1; }
+	@$(PYTHON) -m layout.fold_fingers build/extracted/$*.spice $@
 
 # Build the controller's d_cosim library with Verilator
 CONTROLLER_SOURCES := rtl/controller_cosim.sv rtl/controller.sv

@@ -1,5 +1,7 @@
 """Mean current the power core delivers into Vout, one figure per marked window."""
 
+import argparse
+
 from measure import signal, wave
 
 # window number on the bench's mark source, and the figure measured there
@@ -52,8 +54,8 @@ def rising_edges(time, values, start, stop):
     return edges
 
 
-def measure(path):
-    """ION in amperes for every window, averaged over whole P1-to-P1 cycles."""
+def measure(path, windows=tuple(FIGURES)):
+    """ION in amperes for each window asked for, averaged over whole P1-to-P1 cycles."""
     waves = wave.read(path)
     time = wave.column(waves, "time")
     mark = wave.column(waves, "v(mark)")
@@ -62,7 +64,10 @@ def measure(path):
     # current the core pushes into the held Vout
     current = wave.column(waves, "i(vout)")
     results = {}
-    for number, name in FIGURES.items():
+    for number in windows:
+        if number not in FIGURES:
+            raise wave.WaveError(f"no window {number} on the core bench")
+        name = FIGURES[number]
         start, stop = marked_window(time, mark, number)
         edges = rising_edges(time, phase, start, stop)
         if len(edges) < MIN_CYCLES + 1:
@@ -72,9 +77,14 @@ def measure(path):
     return results
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--windows", type=int, nargs="+", default=list(FIGURES),
+                        help="window numbers to measure (default: all six)")
+    args = parser.parse_args(argv)
+
     def body():
-        for name, value in measure(wave.run_file("core.txt")).items():
+        for name, value in measure(wave.run_file("core.txt"), args.windows).items():
             wave.emit(name, value * 1e6)
 
     wave.main(body)

@@ -132,6 +132,20 @@ class CoreTest(unittest.TestCase):
         finally:
             os.remove(path)
 
+    def test_first_window_alone(self):
+        print("the short bench's one window gives ION at 1/2 alone; all six or window 7 fail there")
+        path = synthetic([1])
+        try:
+            results = core.measure(path, [1])
+            self.assertEqual(list(results), ["ion_half_ua"])
+            self.assertAlmostEqual(results["ion_half_ua"] / EXPECTED["ion_half_ua"], 1.0, places=3)
+            with self.assertRaises(wave.WaveError):
+                core.measure(path)
+            with self.assertRaises(wave.WaveError):
+                core.measure(path, [1, 7])
+        finally:
+            os.remove(path)
+
     def test_missing_and_garbled_fail(self):
         print("missing, garbled and short-row files fail")
         for name in ("no_such_core.txt", "core_garbled.txt", "core_short_row.txt"):
@@ -148,13 +162,18 @@ class CoreTest(unittest.TestCase):
         try:
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):
-                core.main()
+                core.main([])
             lines = dict(line.split(" = ") for line in printed.getvalue().splitlines())
             self.assertAlmostEqual(float(lines["ion_half_ua"]), 31.0, places=2)
             self.assertAlmostEqual(float(lines["ion_third_ua"]), -3.0, places=2)
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                core.main(["--windows", "1"])
+            self.assertEqual(printed.getvalue().split(" = ")[0], "ion_half_ua")
+            self.assertEqual(len(printed.getvalue().splitlines()), 1)
             shutil.copy(os.path.join(CASES, "core_garbled.txt"), os.path.join(folder, "core.txt"))
             with contextlib.redirect_stdout(io.StringIO()), self.assertRaises(SystemExit) as stop:
-                core.main()
+                core.main([])
             self.assertNotEqual(stop.exception.code, 0)
         finally:
             if saved is None:

@@ -6,8 +6,11 @@
 + EN1A EN1B EN1C EN1D EN1E EN1F EN1G EN1H EN1I
 + EN2A EN2B EN2C EN2D EN2E EN2F EN2G EN2H EN2I
 
-* input cells as loads
-xload_clk load_clk CLK VLOGIC VSS sg13g2_inv_1
+* Input cells as loads. CLK carries its cell's pin capacitance instead, from the kit's
+* typical Liberty (sg13g2_inv_1, pin A, 2.87 fF): the cell's own output, loaded by nothing,
+* switched in picoseconds at every clock edge and took about two fifths of a whole-circuit
+* run's CPU time (doc/notes/integration.rst). PD, CMP and CHK keep the transistor cell.
+cload_clk CLK VSS 2.87f
 xload_pd load_pd PD VLOGIC VSS sg13g2_inv_1
 xload_cmp load_cmp CMP VLOGIC VSS sg13g2_inv_1
 xload_chk load_chk CHK VLOGIC VSS sg13g2_inv_1

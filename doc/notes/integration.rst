@@ -154,3 +154,21 @@ Whole-circuit benches with the sign-off settings, before (trtol 1) and after (xt
      - 490, 0.75714 uA
 
 The whole ``make test`` of commit d1b5d01, in a clean clone on an otherwise idle 8-core machine, took 34.6 minutes of wall time and 169.5 CPU minutes, counted by the shell of .ci/run over its children. That is above the 150 CPU minutes aimed at. The whole-circuit benches now simulate the extracted core, 6 to 9 CPU minutes each, and signoff/power_core.toml runs the power stage bench at three corners with the drawn bias and nonoverlap extracted finger by finger, about 8 minutes each.
+
+Simulation cost after the drawn bias and nonoverlap
+---------------------------------------------------
+
+The sign-off run of commit bcc8ebf took 362 CPU minutes, against about 180 allowed, because the whole-circuit benches had doubled since the drawn bias and nonoverlap replaced their schematics: the typical load step took 15.8 minutes. Three changes bring it back. Each was run with ``signoff sim`` at typical, one run at a time on an otherwise quiet machine.
+
+Unfolded fingers in the bias extraction
+   Magic writes each finger as its own device, and the drawn bias came out as 253 devices where its schematic has 74 instances, most of them multi-finger. The core's extraction was already folded back into multi-finger devices by layout/fold_fingers.py; the bias and the nonoverlap generator now are too (``make extracted``, and the extracted keys in both configurations). The bias folds to 63 devices; the nonoverlap generator has no parallel fingers and stays at 46. The typical load step took 7.8 minutes, and Vout stayed within 380.3 to 415.1 mV, against 378.4 to 415.4 mV unfolded. The bias start-up at slow is 2.93 µs (3.06 µs unfolded).
+
+   Folding gives each device one mismatch draw, as the schematic does, in place of one a finger. The kit scales the threshold and mobility draws with the device's whole area, so both spread alike, but the draws differ: the limiter current's spread at typical over the same 20 seeds is 12.3% folded against 9.5% unfolded (the schematic gave 12.8%).
+
+An unloaded input cell on the clock
+   The kit inverter that stood for the controller's input cell on CLK had nothing on its output, which switched in picoseconds at each of the 1,750 clock edges of a load step. Half of all time points fell within 2 ns after a clock edge. In a 12 µs copy of the typical load step, leaving the cell out cut the CPU time from 79 to 46 seconds, and a 10 fF load on its output raised it to 95. CLK now carries the cell's pin capacitance from the kit's typical Liberty (sg13g2_inv_1, pin A, 2.87 fF), which took 50 seconds. PD, CMP and CHK keep the transistor cell, since they switch seldom. The whole typical load step then took 5.1 minutes. Vout stayed within 380.3 to 414.8 mV, and the mean Vout of each 15 µs load segment moved by at most 1 mV.
+
+The power stage's own configuration ran the whole core bench
+   signoff/power_core.toml judges one row, ION at 1/2 at the corner's Vin, but ran the 35.7 µs core bench at three corners, 4.4 minutes each. Its bench is now benches/core_half.sp, the same stage (benches/include/core_stage.spice) run to the end of the first window, 8.5 µs: 1.3 minutes at fast, with 37.53 µA where the whole bench gave 37.44 µA on the unfolded bias. signoff/sc_converter.toml still runs the whole core bench for its six rows.
+
+A longest step of 10 ns in the core bench, in place of 2 ns, was tried and not kept: it saved 15% and moved ION at 1/2 and 1.2 V by 0.3%, where the fast corner stands 0.7% under its limit.
