@@ -228,7 +228,7 @@ benches/include/controller.spice defines the subcircuit controller with the port
    * - Part
      - Setting
    * - input cells
-     - one sg13g2_inv_1 on VLOGIC loads each of CLK, PD, CMP and CHK
+     - one sg13g2_inv_1 on VLOGIC loads each of PD, CMP and CHK; CLK carries that cell's pin capacitance from the kit's typical Liberty, 2.87 fF, because the cell's unloaded output took about two fifths of a whole-circuit run (doc/notes/integration.rst)
    * - adc_bridge
      - in_low 0.4 V, in_high 0.5 V, 0.1 ns delays
    * - d_cosim

@@ -67,7 +67,7 @@ The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS 
 
 ## Layout
 
-The power stage, the bias cell and the nonoverlap generator are drawn by short Magic Tcl scripts in layout/, from the PDK's device generators, and `make layout` writes their GDS into build/layout. In the power stage the two flying capacitors are equal arrays of 80 MIM units each, mirrored about a centre row of drivers and switches, and the limiters of A and B are one interdigitated PMOS. Every bench simulates the three drawn cells as Magic extracts them (capacitance only), and the power stage with the fingers of each transistor folded back into one device. The comparators and the ladder are not drawn and are simulated from their schematics.
+The power stage, the bias cell and the nonoverlap generator are drawn by short Magic Tcl scripts in layout/, from the PDK's device generators, and `make layout` writes their GDS into build/layout. In the power stage the two flying capacitors are equal arrays of 80 MIM units each, mirrored about a centre row of drivers and switches, and the limiters of A and B are one interdigitated PMOS. Every bench simulates the three drawn cells as Magic extracts them (capacitance only), with the fingers of each transistor folded back into one multi-finger device (layout/fold_fingers.py, `make extracted`). The comparators and the ladder are not drawn and are simulated from their schematics.
 
 ![power_core layout](doc/power_core_layout.png)
 
