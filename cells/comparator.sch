@@ -61,7 +61,7 @@ N 960 -590 960 -640 {}
 N 1200 -590 1200 -640 {}
 N 1000 -560 1160 -560 {}
 N 1080 -560 1080 -510 {}
-N 1080 -510 960 -510 {}
+N 1080 -510 1200 -510 {}
 N 960 -200 1020 -200 {}
 N 1200 -200 1260 -200 {}
 N 960 -530 960 -230 {}
@@ -78,25 +78,34 @@ N 1120 -240 1120 -200 {}
 N 1120 -200 1160 -200 {}
 N 720 -140 720 -240 {}
 N 720 -80 720 0 {}
-N 1380 -560 1380 -590 {}
-N 1380 -590 1380 -640 {}
-N 1380 -530 1380 -480 {}
-N 1380 -480 1200 -480 {}
 N 1520 -450 1520 -480 {}
 N 1520 -330 1520 -300 {}
 N 1520 -480 1520 -640 {}
 N 1520 -300 1520 0 {}
 N 1480 -450 1480 -330 {}
-N 1200 -400 1480 -400 {}
+N 960 -400 1480 -400 {}
 N 1520 -420 1520 -360 {}
-N 1520 -400 1660 -400 {}
+N 1520 -400 1580 -400 {}
+N 1620 -480 1620 -640 {}
+N 1620 -450 1620 -480 {}
+N 1620 -420 1620 -360 {}
+N 1620 -330 1620 -300 {}
+N 1620 -300 1620 0 {}
+N 1580 -450 1580 -330 {}
+N 1620 -400 1760 -400 {}
+N 1060 -330 960 -330 {}
+N 1060 -300 1060 -270 {}
+N 1060 -270 1060 0 {}
+N 1020 -300 1020 -600 {}
+N 1020 -600 200 -600 {}
+N 200 -600 200 -540 {}
 C {iopin.sym} -560 -640 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -560 0 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -560 -450 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -560 -510 0 0 {name=p4 lab=EN}
 C {ipin.sym} -560 -330 0 0 {name=p5 lab=INP}
 C {ipin.sym} 760 -330 0 1 {name=p6 lab=INN}
-C {opin.sym} 1660 -400 0 0 {name=p7 lab=OUT}
+C {opin.sym} 1760 -400 0 0 {name=p7 lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -590 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {enable inverter, minimum size leaks least} -520 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -490 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -133,7 +142,7 @@ C {sg13g2_pr/rppd.sym} 380 -110 0 0 {name=R4 w=0.5u l=32u model=rppd body=VSS sp
 C {sg13g2_pr/cap_cpara.sym} -100 -110 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 T {decision node wiring} -230 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -560 0 1 {name=M13 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {small PMOS mirror, fast gate node} 800 -610 0 0 0.2 0.2 {}
+T {small PMOS mirror, diode on the B side: current only while OUT is high} 640 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -560 0 0 {name=M14 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -200 0 0 {name=M11 l=1.4u w=0.175u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {0.35 x the diode W/L on A} 990 -270 0 0 0.2 0.2 {}
@@ -145,9 +154,11 @@ C {sg13g2_pr/rppd.sym} 960 -110 0 0 {name=R5 w=0.5u l=30u model=rppd body=VSS sp
 T {536 kohm, R / 0.35} 990 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -110 0 0 {name=R6 w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=33 m=1}
 C {sg13g2_pr/cap_cpara.sym} 720 -110 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -560 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {OUT low while disabled} 1380 -620 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1340 -560 0 0 {name=l9 lab=EN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -450 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output inverter} 1540 -370 0 0 0.2 0.2 {}
+T {first inverter} 1430 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -330 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -300 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds Y low while disabled, so OUT is low} 1070 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -450 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second inverter: Y is high while B is above A} 1560 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -330 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

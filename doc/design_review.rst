@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R12
      - Under mismatch at slow, 0.9 V and Vref 500 mV the comparator delay reaches 102.3 ns (seed 24) and 96.8 ns (seed 5) against 96 ns, because the tail has only about 25 mV of VSD there. The delay row is judged without mismatch.
      - Medium
-     - Not repaired. The tail needs more VSD at 500 mV, or the delay must be sized for the tail current at -3 sigma.
-     - comparator bench at slow with 40 samples; listed in signoff/pending
+     - Repaired by turning the second stage's mirror (comparator notes, design failures), which puts the slower mirror path on the rising edge of OUT. Over the same 40 seeds at slow and 0.9 V the delay spans 62.2 to 89.5 ns, seed 24 82.6 ns and seed 5 80.4 ns.
+     - comparator bench at slow, 0.9 V, with 40 samples (``signoff sim signoff/sc_converter.toml comparator --corner slow --samples 40 --at vdd=0.9``), schematic comparator, drawn bias folded
    * - R13
      - The IP holds 402,918 µm² of MIM (output capacitor, flying capacitors and bias), 2.3 times the 174,800 µm² that the PDK's recommended rule MIM.gR allows a chip.
      - Low

@@ -7,11 +7,11 @@ Both trip points are placed below INP by design. The INP device is 1.225 times a
 
 The cross-coupled devices (1 um long) are shorter than the diodes (1.68 um), which keeps the hysteresis nearly independent of the process corner. At 27 C the ss and ff models move it by at most 1.3 mV, and it grows with temperature roughly as UT does (14.7 mV at 0 C and 0.9 V, 17.6 mV at 70 C and 1.2 V, on typical models). At the three corners it lands at 13.4 to 16.5 mV.
 
-A differential-to-single-ended stage reads both decision nodes. Two NMOS with 0.35 of the diode W/L, degenerated in the same proportion, mirror the A and B currents, and a small PMOS mirror compares them at node Y, so Y flips where A and B cross. Its current, 0.35 of the tail, is drawn only while A is high (OUT low). An inverter on VIN then drives OUT, which is high while B is above A.
+A differential-to-single-ended stage reads both decision nodes. Two NMOS with 0.35 of the diode W/L, degenerated in the same proportion, mirror the A and B currents. The B mirror feeds the diode of a small PMOS mirror, whose output meets the A mirror at node Y, so Y flips where A and B cross: it is high while B is above A. Its current, 0.35 of the tail, is drawn only while B is high, that is while OUT is high and the stage runs, which at 6 µA is about a third of the time. Two inverters on VIN then drive OUT, which is high while B is above A.
 
-While EN is low, a PMOS switch opens the tail and a PMOS holds Y at VIN, so OUT is low and no tail current flows. The second stage is then off as well, because the decision nodes fall to VSS.
+While EN is low, a PMOS switch opens the tail and an NMOS gated by the enable inverter holds Y at VSS, so OUT is low and no tail current flows. The second stage is then off as well, because the decision nodes fall to VSS.
 
-The schematic is drawn with wires, VIN at the top and VSS at the bottom, the pair and its loads in the middle and the output stage on the right. Labels stand only on ports. ``make schematics`` draws the picture below. xschem writes it as SVG, because it writes PNG only with a display, and rsvg-convert turns that into doc/schematics/comparator.png.
+The schematic is drawn with wires, VIN at the top and VSS at the bottom, the pair and its loads in the middle and the output stage on the right. Labels stand only on ports; the wire from the enable inverter to the Y hold crosses others without joining them. ``make schematics`` draws the picture below. xschem writes it as SVG, because it writes PNG only with a display, and rsvg-convert turns that into doc/schematics/comparator.png.
 
 .. image:: ../schematics/comparator.png
    :width: 100%
@@ -73,9 +73,12 @@ Sizes
    * - PMOS mirror
      - PMOS 0.3 / 0.3 um
      - small gate node for speed
-   * - output inverter
+   * - two output inverters
      - PMOS 0.3 um, NMOS 0.15 um, 0.13 um long
-     - drives a kit inverter and a few femtofarads
+     - the second drives a kit inverter and a few femtofarads
+   * - Y hold
+     - NMOS 0.15 / 0.13 um
+     - Y at VSS while EN is low, minimum size leaks least
    * - wire loads
      - cparasitic 3 fF on A and on B
      - decision-node wiring
@@ -83,7 +86,7 @@ Sizes
 Results
 -------
 
-These figures come from benches/comparator.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml comparator``. The bench makes VBP with the real bias cell and drives VREF through 10 kohm and INN from a source through 10 kohm. Each OUT drives a kit sg13g2_inv_1 on VLOGIC and 3 fF. The trip points come from 60 mV ramps at 3 mV/us, centred on the designed trip centre 6 mV below Vref. offset_mv is the trip centre minus Vref at 400 mV, so it includes the designed shift. The delay is taken from INN crossing the trip point to OUT crossing VIN/2 for a 5 ns step that lands 20 mV beyond it, and each printed delay is the worse of the two edges. iin_ua is the supply of the 400 mV comparator in the worse of its two static states.
+These figures, from the cell before its second stage's mirror was turned (see Design failures, where the later figures stand), come from benches/comparator.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml comparator``. The bench makes VBP with the real bias cell and drives VREF through 10 kohm and INN from a source through 10 kohm. Each OUT drives a kit sg13g2_inv_1 on VLOGIC and 3 fF. The trip points come from 60 mV ramps at 3 mV/us, centred on the designed trip centre 6 mV below Vref. offset_mv is the trip centre minus Vref at 400 mV, so it includes the designed shift. The delay is taken from INN crossing the trip point to OUT crossing VIN/2 for a 5 ns step that lands 20 mV beyond it, and each printed delay is the worse of the two edges. iin_ua is the supply of the 400 mV comparator in the worse of its two static states.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +172,9 @@ Second stage reading B alone switched early
 
 PMOS-pair second stage could not reach VIN
    A PMOS pair on the decision nodes could only pull Y up to its own source, about 0.56 V, so the output inverter conducted. It was replaced by the NMOS and PMOS mirrors.
+
+Second stage drawing its current while the stage was idle
+   The PMOS mirror's diode sat on the A side, so the second stage drew 0.35 of the tail while A was high, that is while OUT was low and the stage idle, about two thirds of the time at 6 µA. The efficiency bench at fast, on the drawn core, bias and nonoverlap folded, gave 49.66% against 50%. A scratch copy of that run with a sense source on each block's VIN found 5.18 µA from VIN: 3.83 µA into the power core (3.46 µA through the limiters, against 3.24 µA for an ideal 1/2 at the 6.49 µA that the kit NMOS load then draws), 0.64 µA into the main comparator, 0.32 µA into the bias, 0.29 µA into the nonoverlap generator and 0.09 µA into the ladder and the check comparator. The diode now sits on the B side, so the second stage draws while OUT is high, and a second inverter restores OUT's polarity. The same copy gave 50.21%, with 0.60 µA into the main comparator, and ``signoff sim`` of the efficiency bench at fast 50.215%. The comparator bench gave a delay of at most 81.3 ns at slow (85.1 ns before), because the falling edge of OUT, which set the worst delay, now pulls Y down directly, and the rising edge passes the mirror instead. At typical the 40-sample run gave an offset sigma of 2.42 mV and a hysteresis of 17.0 mV. At slow and 0.9 V the 40 samples gave delays of 62.2 to 89.5 ns, where one seed reached 102.3 ns before (design review R12).
 
 Latching second stage slower than the mirror
    A cross-coupled PMOS pair fed from one current source drew no static current, but its shared source node swung 0.5 V at 0.1 uA and added about 30 ns. It was dropped.
