@@ -158,7 +158,7 @@ The whole ``make test`` of commit d1b5d01, in a clean clone on an otherwise idle
 Simulation cost after the drawn bias and nonoverlap
 ---------------------------------------------------
 
-The sign-off run of commit bcc8ebf took 362 CPU minutes, against about 180 allowed, because the whole-circuit benches had doubled since the drawn bias and nonoverlap replaced their schematics: the typical load step took 15.8 minutes. Three changes bring it back. Each was run with ``signoff sim`` at typical, one run at a time on an otherwise quiet machine.
+The sign-off run of commit bcc8ebf took 362 CPU minutes, against about 180 allowed, because the whole-circuit benches had doubled since the drawn bias and nonoverlap replaced their schematics: the typical load step took 15.8 minutes. Three changes bring it back. Each was run with ``signoff sim`` at typical, one run at a time on an otherwise quiet machine, with the power stage, bias and nonoverlap generator extracted and the comparators and ladder from their schematics; the 12 µs copies below were copies of such a run folder, run by hand with ngspice on one thread.
 
 Unfolded fingers in the bias extraction
    Magic writes each finger as its own device, and the drawn bias came out as 253 devices where its schematic has 74 instances, most of them multi-finger. The core's extraction was already folded back into multi-finger devices by layout/fold_fingers.py; the bias and the nonoverlap generator now are too (``make extracted``, and the extracted keys in both configurations). The bias folds to 63 devices; the nonoverlap generator has no parallel fingers and stays at 46. The typical load step took 7.8 minutes, and Vout stayed within 380.3 to 415.1 mV, against 378.4 to 415.4 mV unfolded. The bias start-up at slow is 2.93 µs (3.06 µs unfolded).
