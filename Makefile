@@ -70,18 +70,14 @@ doc/schematics/%.png: cells/%.sch
 	@rsvg-convert -b white -z 0.5 build/schematics/$*.svg -o $@
 
 # Extract each drawn cell and fold its fingers back into multi-finger devices,
-# which simulate several times faster than one device a finger
+# which simulate several times faster than one device a finger. signoff/power_core.toml
+# names each folded netlist in CELL_folded, set empty here to get Magic's netlist.
 DRAWN := power_core bias nonoverlap
 extracted: $(DRAWN:%=build/extracted/%_folded.spice)
 
-# the folded netlist's variable in signoff/power_core.toml, set empty to get Magic's netlist
-FOLDED_VAR_power_core := folded
-FOLDED_VAR_bias := bias_folded
-FOLDED_VAR_nonoverlap := nonoverlap_folded
-
 build/extracted/%_folded.spice: build/layout/%.gds build/xschem/%.spice layout/fold_fingers.py
 	@echo "extract $*"
-	@signoff extract signoff/power_core.toml $* -D $(FOLDED_VAR_$*)= --out build/layout/extract_$* \
+	@signoff extract signoff/power_core.toml $* -D $*_folded= --out build/layout/extract_$* \
 		> build/layout/extract_$*.log 2>&1 || { cat build/layout/extract_$*.log; exit 1; }
 	@test -s build/extracted/$*.spice || { cat build/layout/extract_$*.log; echo "$@: no extraction of $*"; exit 1; }
 	@$(PYTHON) -m layout.fold_fingers build/extracted/$*.spice $@
