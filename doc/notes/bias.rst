@@ -499,7 +499,7 @@ Planted start-up fault caught with no figure
    With the start-up pull cut (tests/faults/bias_start_up_cut.patch) the bias did not start at typical or slow, and measure/bias.py raised an error instead of printing startup_us, so the sign-off's fault check found no item of bias_start_up that went from pass to fail. A tail current of 13 pA at slow had also counted as settled. A bias that has not settled by the end of the run, or whose tail ends under 40 nA, now reads as the run's length after the start, a lower bound. The planted fault then reads 18.0 us at typical and slow and 5.17 us at fast (``signoff sim`` on a patched copy, schematic).
 
 Planted start-up fault would have simulated the clean extraction
-   Once the converter simulated the bias from its folded extraction (build/extracted/bias_folded.spice, ``make extracted``), the fault's build, ``make netlists layout``, redrew the patched layout but left the folded netlist of the clean cell in place. Its build is now ``make netlists layout extracted``. On a patched copy built that way, ``signoff sim signoff/sc_converter.toml bias --corner typical`` gave startup_us 17.995 against 4, so bias_start_up fails; the sign-off run of commit e8cbacc caught all four faults.
+   Once the converter simulated the bias from its folded extraction (build/extracted/bias_folded.spice, ``make extracted``), the fault's build, ``make netlists layout``, redrew the patched layout but left the folded netlist of the clean cell in place. Its build is now ``make netlists layout extracted``. On a patched copy built that way, ``signoff sim signoff/sc_converter.toml bias --corner typical`` gave startup_us 17.995 against 4, so bias_start_up fails; the sign-off runs of commits e8cbacc and 6d51b33 caught all four faults.
 
 IREP 50% above its target
    The IREP sink sat at the VDS of VLP (0.65 V) and the reference diode at 0.17 V, and weak-inversion NMOS DIBL at 2 um gave 150 nA instead of 100 nA. Both the sink and M4 now have a cascode.

@@ -20,7 +20,7 @@ A power stage of nine switches and two 100 pF flying capacitors moves charge int
 
 ## Results
 
-The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit e8cbacc with nothing beside it, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only and each transistor's fingers folded into one device, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V and the loop latency in the model. The ILIM mismatch row is missed and stands in signoff/pending, so the converter's configuration gives SIGNOFF OPEN. All four planted faults were caught.
+The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit 6d51b33 with nothing beside it, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only and each transistor's fingers folded into one device, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V and the loop latency in the model. The ILIM mismatch row is missed and stands in signoff/pending, so the converter's configuration gives SIGNOFF OPEN. All four planted faults were caught.
 
 The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors, an LVS match and extraction for power_core, bias and nonoverlap, its row ION at 1/2 (at most 40 µA) on extracted cells only, from a short bench of the first window of the core bench, and its layout fault. With nothing beside the clone, signoff reports the lock comparison as not applicable.
 
@@ -99,7 +99,7 @@ Run the tests, which is what CI does (build everything, run the measurement test
 
     make test
 
-`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 22.7 minutes of wall time (1,359 s) and 135.6 CPU minutes (134.9 user and 0.7 system, the CPU time of .ci/run's children, which includes the package installs). A 2-core machine would therefore need a little over an hour. The run before these changes, of commit bcc8ebf, took 61.8 minutes and 362 CPU minutes: the drawn bias was simulated finger by finger (253 devices where its schematic has 74 instances), the kit inverter that stood for the controller's input cell on CLK switched its unloaded output at every clock edge, and the power stage's own configuration ran the whole core bench for one row. doc/notes/integration.rst (Simulation cost after the drawn bias and nonoverlap) gives the cuts and what each moved.
+`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 22.9 minutes of wall time (1,371 s) and 139.2 CPU minutes (138.5 user and 0.8 system, the CPU time of .ci/run's children, which includes the package installs). A 2-core machine would therefore need a little over an hour. The run before these changes, of commit bcc8ebf, took 61.8 minutes and 362 CPU minutes: the drawn bias was simulated finger by finger (253 devices where its schematic has 74 instances), the kit inverter that stood for the controller's input cell on CLK switched its unloaded output at every clock edge, and the power stage's own configuration ran the whole core bench for one row. doc/notes/integration.rst (Simulation cost after the drawn bias and nonoverlap) gives the cuts and what each moved.
 
 Draw and extract the power core, and plot its layout to doc/power_core_layout.png:
 
