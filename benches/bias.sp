@@ -10,17 +10,17 @@ vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd pdsrc pd 1k
 rpdr pdr 0 1k
 
-xbias vinb 0 pd vbp vlp vlc bias
-xramp vr 0 pdr vbpr vlpr vlcr bias
+xbias vinb 0 pd vlp vlc bias
+xramp vr 0 pdr vlpr vlcr bias
 
-* load VBP with both comparator tails and probe one of them
+* load VLP with both comparator tails, copies of the comparator's M4, and probe one of them
 vtail vin tails 0
-xtail1 taild vbp tails vin sg13_lv_pmos w=32u l=1u ng=8
-xtail2 taild vbp vin vin sg13_lv_pmos w=32u l=1u ng=8
+xtail1 taild vlp tails vin sg13_lv_pmos w=3u l=0.5u ng=3
+xtail2 taild vlp vin vin sg13_lv_pmos w=3u l=0.5u ng=3
 vtaild taild 0 {0.6*vdd}
 vtailr vr tailsr 0
-xtailr1 taildr vbpr tailsr vr sg13_lv_pmos w=32u l=1u ng=8
-xtailr2 taildr vbpr vr vr sg13_lv_pmos w=32u l=1u ng=8
+xtailr1 taildr vlpr tailsr vr sg13_lv_pmos w=3u l=0.5u ng=3
+xtailr2 taildr vlpr vr vr sg13_lv_pmos w=3u l=0.5u ng=3
 etaild taildr 0 vr 0 0.6
 
 * load VLP and VLC with both power-stage limiters and their cascodes, and measure ILIM

@@ -6,7 +6,7 @@ vsup vin 0 pwl(0 0 0.05u {vdd})
 vlogic vlogic 0 pwl(0 0 0.05u {vdd})
 vpd pdsrc 0 pwl(0 0 0.05u {vdd} 0.1u {vdd} 0.11u 0)
 rpd pdsrc pd 1k
-xbias vin 0 pd vbp vlp vlc bias
+xbias vin 0 pd vlp vlc bias
 ven ensrc 0 pwl(0 0 0.05u {vdd})
 ren ensrc en 1k
 
@@ -15,7 +15,7 @@ vref350 ref350 0 {0.35 + 0}
 rref350 ref350 inp350 10k
 vinn350 innsrc350 0 pwl(0 0.38 1 0.38)
 rinn350 innsrc350 inn350 10k
-xcmp350 vin 0 vbp en inp350 inn350 out350 comparator
+xcmp350 vin 0 vlp en inp350 inn350 out350 comparator
 xinv350 outb350 out350 vlogic 0 sg13g2_inv_1
 xwire350 out350 0 cparasitic C=3f
 
@@ -25,7 +25,7 @@ rref400 ref400 inp400 10k
 vinn400 innsrc400 0 pwl(0 0.43 1 0.43)
 rinn400 innsrc400 inn400 10k
 vsup400 vin vin400 0
-xcmp400 vin400 0 vbp en inp400 inn400 out400 comparator
+xcmp400 vin400 0 vlp en inp400 inn400 out400 comparator
 xinv400 outb400 out400 vlogic 0 sg13g2_inv_1
 xwire400 out400 0 cparasitic C=3f
 
@@ -33,7 +33,7 @@ vref500 ref500 0 {0.5 + 0}
 rref500 ref500 inp500 10k
 vinn500 innsrc500 0 pwl(0 0.53 1 0.53)
 rinn500 innsrc500 inn500 10k
-xcmp500 vin 0 vbp en inp500 inn500 out500 comparator
+xcmp500 vin 0 vlp en inp500 inn500 out500 comparator
 xinv500 outb500 out500 vlogic 0 sg13g2_inv_1
 xwire500 out500 0 cparasitic C=3f
 

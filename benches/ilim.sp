@@ -4,11 +4,11 @@
 vsup vin 0 pwl(0 0 0.05u {vdd})
 vpd pdsrc 0 pwl(0 0 0.05u {vdd} 0.1u {vdd} 0.11u 0)
 rpd pdsrc pd 1k
-xbias vin 0 pd vbp vlp vlc bias
+xbias vin 0 pd vlp vlc bias
 
-* load VBP with both comparator tails
-xtail1 0 vbp vin vin sg13_lv_pmos w=32u l=1u ng=8
-xtail2 0 vbp vin vin sg13_lv_pmos w=32u l=1u ng=8
+* load VLP with both comparator tails, copies of the comparator's M4
+xtail1 0 vlp vin vin sg13_lv_pmos w=3u l=0.5u ng=3
+xtail2 0 vlp vin vin sg13_lv_pmos w=3u l=0.5u ng=3
 
 * hold the drain of one limiter stack of the core at 0.6 V
 vlims vin lims 0

@@ -16,10 +16,10 @@ vpd pdsource 0 pwl(0 0 0.05u {vdd} 0.1u {vdd} 0.11u 0)
 rpd pdsource pd 1k
 rdisch disch 0 1k
 
-* bias, with the two comparator tails on VBP
-xbias vinb 0 pd vbp vlp vlc bias
-xtail1 0 vbp vint vint sg13_lv_pmos w=32u l=1u ng=8
-xtail2 0 vbp vint vint sg13_lv_pmos w=32u l=1u ng=8
+* bias, with the comparator tails on VLP: the main one as a copy of the comparator's M4,
+* the check comparator's own below
+xbias vinb 0 pd vlp vlc bias
+xtail1 0 vlp vint vint sg13_lv_pmos w=3u l=0.5u ng=3
 
 * phases, the loop gate through CMP
 rrun vinn run 10k
@@ -58,7 +58,7 @@ vselect selectsource 0 pwl(0 0 3u 0 3.001u {vdd})
 rselect selectsource select 1k
 xladder vinl 0 ladderen select tap ladder
 vcheckref checkref 0 {0.4 + 0}
-xcheck vint 0 vbp ladderen tap checkref chk comparator
+xcheck vint 0 vlp ladderen tap checkref chk comparator
 
 * load sink fed with 6 uA, its output held at the stimulus levels
 .include $ROOT/benches/include/load.spice

@@ -112,8 +112,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -400 -490 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 m
 C {lab_pin.sym} -380 -460 0 0 {name=l1 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -540 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail switch, 0.1 mV drop} 410 -562 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=M4 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {8 bias units, 0.4 uA, saturated at 0.1 V} 410 -472 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=M4 l=0.5u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 limiter units on VLP, 0.3 uA flat over corners} 410 -472 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -450 0 1 {name=l2 lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -330 0 0 {name=M5 l=1u w=9.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {own well, weak inversion, 1.225 x M6 so both trips

@@ -8,7 +8,7 @@ TAIL_TOLERANCE = 0.10
 LEVEL_TOLERANCE = 0.010
 FLAT_WINDOW = 2e-6
 PD_MARGIN = 0.1e-6
-# a tenth of the comparator tail at typical (eight bias units of 50 nA); below it the bias has not started
+# about an eighth of the comparator tail (three limiter units, 0.32 uA); below it the bias has not started
 STARTED_TAIL = 40e-9
 
 

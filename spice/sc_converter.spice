@@ -3,17 +3,16 @@
 .subckt sc_converter VIN VSS VOUT VREF PD CLK VLOGIC
 
 * bias and comparators
-xbias VIN VSS PD vbp vlp vlc bias
+xbias VIN VSS PD vlp vlc bias
 
 * routes from the bias to the comparators and the power stage, estimated until the top level is drawn
-xroute_vbp vbp VSS cparasitic C=20f
-xroute_vlp vlp VSS cparasitic C=30f
+xroute_vlp vlp VSS cparasitic C=50f
 xroute_vlc vlc VSS cparasitic C=30f
-xcmp_main VIN VSS vbp active VREF VOUT cmp comparator
+xcmp_main VIN VSS vlp active VREF VOUT cmp comparator
 
 * ratio check
 xladder VIN VSS check tapsel tap ladder
-xcmp_check VIN VSS vbp check tap VREF chk comparator
+xcmp_check VIN VSS vlp check tap VREF chk comparator
 
 * controller on its own logic supply
 xcontroller VLOGIC VSS CLK PD cmp chk phi run check tapsel active disch

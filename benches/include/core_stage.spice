@@ -21,10 +21,10 @@ vpd pdsource 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
 rpd pdsource pd 1k
 rdisch disch 0 1k
 
-* bias, with the two comparator tails on VBP
-xbias vin 0 pd vbp vlp vlc bias
-xtail1 0 vbp vin vin sg13_lv_pmos w=16u l=1u ng=4
-xtail2 0 vbp vin vin sg13_lv_pmos w=16u l=1u ng=4
+* bias, with both comparator tails on VLP as copies of the comparator's M4
+xbias vin 0 pd vlp vlc bias
+xtail1 0 vlp vin vin sg13_lv_pmos w=3u l=0.5u ng=3
+xtail2 0 vlp vin vin sg13_lv_pmos w=3u l=0.5u ng=3
 
 * loop gate held high
 rrun vin run 10k
