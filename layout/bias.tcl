@@ -7,15 +7,19 @@ load bias -silent
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Channel tracks, from the row outwards
+# Channel tracks, from the row outwards. A braced entry is one slot shared
+# by nets whose spans lie apart along the row.
 set channels [dict create \
-    r {NR VSS VLP VLCR VLB} \
-    n {VSS VCR VCB NS NL NBC NBD N4 NR NB VC N5 NC N12 VC2 VCR2 CT VLC VLB VLCR VBP
-       BST PDB BOOSTB NBB BOOST BOOSTD} \
-    gn {ST VCR VCB NBB NB VC VC2 VCR2 CT BST PD PDB BOOST BOOSTB BOOSTD} \
-    gp {PD BOOSTB BOOST PDB VLP VLCR BST CT VBP} \
-    p {VIN ST VCR LR1 LR2 LR3 LR4 LR5 LR6 LR7 LR NU NUC NB VC CT BST NX VLC VLB VLCR
-       VBP VLP PDB BOOSTB BOOST BOOSTD VSS}]
+    n {VSS Y VCR NB VC VLP CT VBM N4 N5 NC N12 VC2 VCR2 NS NL NBC NBD VLC VLCR
+       VCB VLB BST PDB BOOSTB NBB BOOST BOOSTD YB NRB NR} \
+    gn {X ST VCR NB VC CT Y VC2 VCR2 VCB NBB BST PD PDB BOOST BOOSTB BOOSTD YB} \
+    gp {PD BOOSTB BOOST PDB BST VLCR VLPM VLP CT VBM} \
+    p {VIN ST VCR Y NB VC VBM CT VLPM {LM1 LR1} {LM2 LR2} {LM3 LR3} {LM4 LR4}
+       {LM5 LR5} {LM6 LR6} {LM7 LR7} {LM LR} {NU NUP} {NUC NUCP} VLP VLCR VSS VLC
+       VLB BST NX PDB BOOSTB BOOST BOOSTD YB} \
+    r {X VSS NRB} \
+    r2 {VLPM VLCR VLB} \
+    r3 {NR VSS VLCR VLC}]
 
 # Geometry: NMOS hang from nt, PMOS stand on pb. Tracks sit two slots apart,
 # and the slot between holds a VSS shield wherever a swinging net is next to it.
@@ -29,12 +33,23 @@ set ntap_y [expr {$pb + $row_height + 1.05}]
 set n_last [expr {$nt - $row_height - 2.0 - ([llength [dict get $channels n]] - 1) * $pitch}]
 set p_last [expr {$pb + $row_height + 2.0 + ([llength [dict get $channels p]] - 1) * $pitch}]
 
+# First track of each resistor channel, set as the row above it is placed
+set channel_top [dict create r [expr {$n_last - $pitch}]]
+
+proc slot_index {channel net} {
+    global channels
+    set index 0
+    foreach entry [dict get $channels $channel] {
+        if {$net in $entry} { return $index }
+        incr index
+    }
+    error "no track for $net in channel $channel"
+}
+
 proc track_y {channel net} {
-    global channels nt pb row_height n_last pitch
-    set index [lsearch -exact [dict get $channels $channel] $net]
-    if {$index < 0} { error "no track for $net in channel $channel" }
+    global channels channel_top nt pb row_height pitch
+    set index [slot_index $channel $net]
     switch $channel {
-        r { return [expr {$n_last - $pitch - $index * $pitch}] }
         n { return [expr {$nt - $row_height - 2.0 - $index * $pitch}] }
         gn { return [expr {$nt + 1.3 + $index * $pitch}] }
         gp {
@@ -42,9 +57,14 @@ proc track_y {channel net} {
             return [expr {$nt + 1.3 + ($offset + $index) * $pitch}]
         }
         p { return [expr {$pb + $row_height + 2.0 + $index * $pitch}] }
+        default { return [expr {[dict get $channel_top $channel] - $index * $pitch}] }
     }
 }
-set r_last [track_y r [lindex [dict get $channels r] end]]
+
+proc last_track_y {channel} {
+    global channels
+    return [track_y $channel [lindex [dict get $channels $channel] end 0]]
+}
 
 # Track extents, keyed by channel and net
 set spans [dict create]
@@ -75,9 +95,11 @@ proc gate_pin {row x net} {
 # Source or drain stripe: a Metal2 drop from the stripe to its track. ST
 # leaves its NMOS upwards into the gate channel, which spares it a riser
 # across the NMOS channel, because its start-up timing hangs on its load.
+# X leaves M82 and M66 upwards as well, so that its stripes do not run
+# beside the VLP stripes of the same devices down the NMOS channel.
 proc sd_pin {row x yc net} {
     global ptap_y ntap_y
-    if {$row eq "n" && $net eq "ST"} {
+    if {$row eq "n" && $net in {ST X}} {
         set ty [track_y gn $net]
         vwire m2 $x $yc [expr {$ty + 0.15}]
         via via2 m2 m3 $x $ty 0.2 0.2 0.05
@@ -96,8 +118,9 @@ proc sd_pin {row x yc net} {
     reach $row $net $x
 }
 
-# One device at x, stripes alternating from the source; returns its right edge
-proc device {row x w l nf gate drain source} {
+# One device at x, stripes alternating from the source; returns its right edge.
+# A single gate can have a contact over part of its length, centred.
+proc device {row x w l nf gate drain source {cover 100}} {
     global nt pb
     set p [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
     set half [expr {($nf * $p + 0.3) / 2.0}]
@@ -106,6 +129,7 @@ proc device {row x w l nf gate drain source} {
     # gate contact runs over the stripes' contacts closer than the Metal1 space
     set gate_options {conn_gates 1}
     if {$w < 0.3 && $l > 0.5} { set gate_options {conn_gates 0 polycov 50} }
+    if {$cover < 100} { set gate_options [list conn_gates 0 polycov $cover] }
     if {$row eq "n"} {
         set def [devcell sg13_lv_nmos w $w l $l nf $nf m 1 topc 1 botc 0 viagate 0 {*}$gate_options]
         set oy [expr {$nt + 0.095 - $w / 2.0}]
@@ -132,20 +156,19 @@ proc device {row x w l nf gate drain source} {
 }
 
 # Devices as name, finger width, length, fingers, gate, drain and source.
-# The start-up and timer devices sit at the left under their capacitors, and
-# each slow bias node (NB, VC, VCR with VCB) has its devices together, so
-# that their tracks stay short. The NB mirror family M23, M3, M12 and M4 sits
-# side by side, and M35 beyond the switches that it shares nets with.
+# The reference (M81 to M65) sits at the left end over the ends of R5 and R6,
+# so that X and Y stay short, and M65 turns its Y stripe towards M67. The
+# start-up and the NB mirror family M23, M3, M12 and M4 follow side by side,
+# then the cascode branches, M21, the boost timer and the boost sinks.
 set nmos {
-    M2 0.15 0.13 1 PD PDB VSS
-    M30 0.15 0.13 1 PD BST VSS
-    M29 0.15 1 1 CT BST VSS
-    M26 0.3 0.13 1 PD CT VSS
-    M32 0.15 0.13 1 BST BOOSTB VSS
-    M48 0.3 0.13 1 BOOSTB BOOST VSS
-    M50 0.15 0.13 1 BOOST BOOSTD VSS
-    M21 0.15 40 1 PDB NL VSS
-    M20 0.15 0.13 1 ST VBP NL
+    M81 2 0.13 1 BOOST NRB VSS
+    M82 0.5 1 20 YB VLP X
+    M66 0.5 1 1 Y VLP X
+    M85 0.3 0.13 1 BOOSTD YB VSS
+    M83 0.5 0.13 1 BOOST Y YB
+    M67 0.3 0.13 1 PD Y VSS
+    M65 0.3 40 1 X VSS Y
+    M20 0.15 0.13 1 ST VBM NL
     M24 0.5 0.13 1 PDB NS VSS
     M23 2 2 4 NB ST NS
     M18 0.3 0.13 1 PD NB VSS
@@ -154,7 +177,7 @@ set nmos {
     M4 2 2 8 NB N4 NR
     M37 1 0.13 1 BOOST NB NBB
     M5 2 1 2 VC N5 N4
-    M6 0.3 0.13 1 PDB VBP N5
+    M6 0.3 0.13 1 PDB VBM N5
     M13 2 1 2 VCR N12 NC
     M14 1 0.13 1 PDB VLCR N12
     M19 0.15 0.13 1 PD VC VSS
@@ -165,43 +188,71 @@ set nmos {
     M45 0.5 2 2 VCR2 VCR2 VSS
     M52 1 0.13 1 BOOST VCR VCB
     M53 0.3 0.13 1 BOOSTD VCB VSS
+    M21 0.15 40 1 PDB NL VSS
     M36 2 0.75 42 VCB NBD NBC
     M54 1 0.13 1 BOOST VLB NBD
     M55 1 0.13 1 BOOST VLB VLCR
     M41 4 0.13 1 BOOST VLB VLC
+    M2 0.15 0.13 1 PD PDB VSS
+    M30 0.15 0.13 1 PD BST VSS
+    M29 0.15 1 1 CT BST VSS
+    M26 0.3 0.13 1 PD CT VSS
+    M32 0.15 0.13 1 BST BOOSTB VSS
+    M48 0.3 0.13 1 BOOSTB BOOST VSS
+    M50 0.15 0.13 1 BOOST BOOSTD VSS
     M51 0.3 0.13 1 BOOSTD NBB VSS
     M35 2 2 40 NBB NBC VSS
 }
+# M65 has a contact over a fifth of its gate, which keeps 30 um of Metal1 off X
+set gate_cover {M65 20}
 
-# The bias units (M7, M8, M25, M9, M43) and the replica stack (M15 to M63,
-# then the boost units M33) each sit side by side in one orientation.
+# The bias units M64, M7, M8, M9 and M43 sit over the reference, with M64
+# over Y. The cascode bias stack (M15 to M63, then M38 and its boost units)
+# and the limiter replica (M68 to M75, then M76 and the boost units M78 and
+# M79) each stand side by side in one orientation.
 set pmos {
+    M84 0.5 0.13 1 BOOSTB YB Y
+    M64 4 1 2 VBM Y VIN
+    M7 4 1 1 VBM VBM VIN
+    M8 4 1 1 VBM NB VIN
+    M9 1 1 1 VBM VC VIN
+    M43 1 1 2 VBM VCR VIN
+    M16 0.3 0.13 1 PDB VBM VIN
+    M22 0.3 0.13 1 PDB ST VIN
+    M17 0.3 0.13 1 PDB VLPM VIN
+    M15 1 0.5 4 VLPM LM1 VIN
+    M57 1 0.5 4 VLPM LM2 LM1
+    M58 1 0.5 4 VLPM LM3 LM2
+    M59 1 0.5 4 VLPM LM4 LM3
+    M60 1 0.5 4 VLPM LM5 LM4
+    M61 1 0.5 4 VLPM LM6 LM5
+    M62 1 0.5 4 VLPM LM7 LM6
+    M63 1 0.5 4 VLPM LM LM7
+    M38 0.3 0.25 1 VLCR VLPM LM
+    M33 1 0.5 10 VLPM NU VIN
+    M39 0.3 0.25 10 VLCR NUC NU
+    M34 1 0.13 1 BOOSTB VLPM NUC
+    M86 2 0.13 1 BOOSTB VLPM VLP
+    M68 1 0.5 8 VLP LR1 VIN
+    M69 1 0.5 8 VLP LR2 LR1
+    M70 1 0.5 8 VLP LR3 LR2
+    M71 1 0.5 8 VLP LR4 LR3
+    M72 1 0.5 8 VLP LR5 LR4
+    M73 1 0.5 8 VLP LR6 LR5
+    M74 1 0.5 8 VLP LR7 LR6
+    M75 1 0.5 8 VLP LR LR7
+    M76 0.3 0.25 1 VLCR VLP LR
+    M78 1 0.5 20 VLP NUP VIN
+    M79 0.3 0.25 20 VLCR NUCP NUP
+    M80 1 0.13 1 BOOSTB VLP NUCP
+    M77 0.3 0.13 1 PDB VLP VIN
+    M25 1 0.5 1 VLP CT VIN
     M1 0.15 0.13 1 PD PDB VIN
     M27 0.3 0.13 1 PD NX VIN
     M28 0.3 1 1 CT BST NX
     M31 0.3 0.13 1 BST BOOSTB VIN
     M47 0.6 0.13 1 BOOSTB BOOST VIN
     M49 0.3 0.13 1 BOOST BOOSTD VIN
-    M22 0.3 0.13 1 PDB ST VIN
-    M25 4 1 1 VBP CT VIN
-    M7 4 1 1 VBP VBP VIN
-    M8 4 1 1 VBP NB VIN
-    M9 1 1 1 VBP VC VIN
-    M43 1 1 2 VBP VCR VIN
-    M16 0.3 0.13 1 PDB VBP VIN
-    M17 0.3 0.13 1 PDB VLP VIN
-    M15 1 0.5 8 VLP LR1 VIN
-    M57 1 0.5 8 VLP LR2 LR1
-    M58 1 0.5 8 VLP LR3 LR2
-    M59 1 0.5 8 VLP LR4 LR3
-    M60 1 0.5 8 VLP LR5 LR4
-    M61 1 0.5 8 VLP LR6 LR5
-    M62 1 0.5 8 VLP LR7 LR6
-    M63 1 0.5 8 VLP LR LR7
-    M33 1 0.5 20 VLP NU VIN
-    M38 0.3 0.25 1 VLCR VLP LR
-    M39 0.3 0.25 20 VLCR NUC NU
-    M34 1 0.13 1 BOOSTB VLP NUC
     M40 0.3 0.13 1 PDB VLC VIN
     M42 4 0.13 1 BOOSTB VLC VLB
     M56 1 0.13 1 BOOSTB VLCR VLB
@@ -213,14 +264,15 @@ set row_x0 4.0
 set gap 1.0
 
 # PMOS and capacitors that start no further left than a placed device
-set above {M22 M20 M25 M3 C2 M22}
+set above {M84 M83 M22 M20 C11 M64 C2 M22}
 
 set placed [dict create]
 puts "placing NMOS"
 set x $row_x0
 foreach {name w l nf gate drain source} $nmos {
     dict set placed $name $x
-    set x [expr {[device n $x $w $l $nf $gate $drain $source] + $gap}]
+    set cover [expr {[dict exists $gate_cover $name] ? [dict get $gate_cover $name] : 100}]
+    set x [expr {[device n $x $w $l $nf $gate $drain $source $cover] + $gap}]
 }
 set n_end $x
 
@@ -232,6 +284,7 @@ foreach {name w l nf gate drain source} $pmos {
     set x [expr {[device p $x $w $l $nf $gate $drain $source] + $gap}]
 }
 set p_end $x
+puts [format "NMOS row ends at %.2f, PMOS row at %.2f" $n_end $p_end]
 
 # Substrate tie under the NMOS, well tie and well over the PMOS
 rect ptap [expr {$row_x0 - 1.0}] [expr {$ptap_y - 0.25}] $n_end [expr {$ptap_y + 0.25}]
@@ -242,11 +295,13 @@ rect ntapc [expr {$row_x0 - 0.9}] [expr {$ntap_y - 0.13}] [expr {$p_end - 0.1}] 
 rect m1 [expr {$row_x0 - 0.9}] [expr {$ntap_y - 0.15}] [expr {$p_end - 0.1}] [expr {$ntap_y + 0.15}]
 rect nwell [expr {$row_x0 - 1.5}] [expr {$pb - 1.0}] [expr {$p_end + 0.5}] [expr {$ntap_y + 0.75}]
 
-# Resistor snakes of nx segments (b + 1 in the schematic). The sign-off takes
-# Magic's centre line less 0.46 um a bend as the model's length, and the
-# schematic's segments are 20 um at the model's 0.72 um a bend, so each drawn
-# segment is longer by 0.7 um times (nx - 1) / nx to give the same resistance.
-proc resistor {type x y nx flip} {
+# Resistor snakes of nx segments (b + 1 in the schematic), with both ends
+# up at y. The sign-off takes Magic's centre line less 0.46 um a bend as the
+# model's length, and the schematic's segments are 20 um at the model's
+# 0.72 um a bend, so each drawn segment is longer by 0.7 um times
+# (nx - 1) / nx to give the same resistance.
+proc resistor {type x y nx} {
+    if {$nx % 2} { error "$type of $nx segments would end on both sides" }
     set l [expr {round((20.0 + 0.6963 * ($nx - 1) / $nx) * 100) / 100.0}]
     set hl [expr {$l / 2.0}]
     set def [devcell $type w 0.5 l $l nx $nx snake 1 bar 0 guard 0]
@@ -256,28 +311,16 @@ proc resistor {type x y nx flip} {
     # The generator leaves the poly between the last contact and the body
     # undrawn, which opens the resistor, so it is painted into the cell here.
     load $def
-    if {$nx % 2 == 0} {
-        set contact [expr {-$hl - 0.165}]
-        rect poly [expr {$half - 0.25}] $contact [expr {$half + 0.25}] [expr {-$hl + 0.115}]
-    } else {
-        set contact [expr {$hl + 0.48}]
-        rect poly [expr {$half - 0.25}] [expr {$hl + 0.2}] [expr {$half + 0.25}] $contact
-    }
+    set contact [expr {-$hl - 0.165}]
+    rect poly [expr {$half - 0.25}] $contact [expr {$half + 0.25}] [expr {-$hl + 0.115}]
+    select top cell
+    set top [lindex [box values] 3]
     load bias
 
-    if {$nx % 2 == 0} {
-        # both ends on one side: flip so that they face the channel
-        if {$flip} {
-            place $def $cx [expr {$y + $contact}] v
-        } else {
-            place $def $cx [expr {$y - $contact}]
-        }
-        set ends [list [expr {$cx - $half}] $y [expr {$cx + $half}] $y]
-    } else {
-        place $def $cx [expr {$y - $contact}]
-        set ends [list [expr {$cx - $half}] [expr {$y - 2 * $contact}] [expr {$cx + $half}] $y]
-    }
-    return [list [expr {$x + 2 * $half + 0.9}] $ends]
+    # flip so that the ends face the channel above
+    place $def $cx [expr {$y + $contact}] v
+    set bottom [expr {$y + $contact - $top}]
+    return [list [expr {$x + 2 * $half + 0.9}] [list [expr {$cx - $half}] [expr {$cx + $half}]] $bottom]
 }
 
 # Resistor end to its track on Metal2
@@ -288,25 +331,31 @@ proc resistor_pin {channel x y net} {
     reach $channel $net $x
 }
 
+# Resistor rows under the NMOS channel, each below a channel of its own, as
+# name, kind, segments and the nets of the left and right ends. The small
+# resistor of each ratio (R6 to R5, R3 to R2) stands beside the large one,
+# with their common net at the ends that face each other.
+set resistor_rows {
+    r {R6 rppd 18 NRB X R5 rppd 346 X VSS}
+    r2 {R3 rppd 18 VLB VLPM R2 rppd 360 VLPM VLCR}
+    r3 {R1 rppd 220 NR VSS R4 rhigh 120 VLCR VLC}
+}
+
 puts "placing resistors"
-set res_y [expr {$r_last - 1.5}]
-lassign [resistor rppd $row_x0 $res_y 110 1] x ends
-lassign $ends xa ya xb yb
-resistor_pin r $xa $ya VSS
-resistor_pin r $xb $yb NR
-
-# R3 has nine segments, so its far end comes back up beside it
-lassign [resistor rppd [expr {$x + 3.0}] $res_y 9 1] x ends
-lassign $ends xa ya xb yb
-set side_x [expr {$xa - 1.2}]
-hwire m2 $ya [expr {$side_x - 0.1}] [expr {$xa + 0.18}] 0.37
-resistor_pin r $side_x $ya VLP
-resistor_pin r $xb $yb VLB
-
-lassign [resistor rppd [expr {$x + 3.0}] $res_y 180 1] x ends
-lassign $ends xa ya xb yb
-resistor_pin r $xa $ya VLP
-resistor_pin r $xb $yb VLCR
+foreach {channel row} $resistor_rows {
+    if {![dict exists $channel_top $channel]} { dict set channel_top $channel [expr {$bottom - 1.5}] }
+    set res_y [expr {[last_track_y $channel] - 1.5}]
+    set x $row_x0
+    set bottom $res_y
+    foreach {name type nx left right} $row {
+        lassign [resistor $type $x $res_y $nx] x ends low
+        resistor_pin $channel [lindex $ends 0] $res_y $left
+        resistor_pin $channel [lindex $ends 1] $res_y $right
+        set x [expr {$x + 3.0}]
+        set bottom [expr {min($bottom, $low)}]
+    }
+    puts [format "resistor row under channel %s ends at %.2f" $channel [expr {$x - 3.0}]]
+}
 
 # Metal4 columns already drawn, as x, width and vertical extent
 set columns {}
@@ -360,31 +409,29 @@ proc capacitor {x size plus minus} {
 puts "placing capacitors"
 set x $row_x0
 foreach {name size plus minus} {
-    C3 20 CT VSS C2 4 ST VIN C1 26 VLP VIN C8 26 VLP VIN C9 26 VLP VIN
-    C10 26 VLP VIN C7 26 VLC VIN
+    C11 10 Y VSS C2 4 ST VIN C1 14 VLPM VIN C8 26 VLP VIN C9 26 VLP VIN
+    C10 26 VLP VIN C12 26 VLP VIN C3 22 CT VSS C7 26 VLC VIN
 } {
     if {[dict exists $above $name]} { set x [expr {max($x, [dict get $placed [dict get $above $name]])}] }
     set x [expr {[capacitor $x $size $plus $minus] + 2.0}]
 }
-
-# R4 stands beside the capacitors with its ends down towards the PMOS channel
-set x [expr {max($x, $p_end) + 2.0}]
-lassign [resistor rhigh $x [expr {$p_last + 2.0}] 120 0] r4_end ends
-lassign $ends xa ya xb yb
-resistor_pin p $xa $ya VLCR
-resistor_pin p $xb $yb VLC
+puts [format "capacitor row ends at %.2f" $x]
 
 # Ports leave at the left edge, on their tracks
-foreach {channel net} {p VIN n VSS gn PD gp VBP gp VLP p VLC} {
+foreach {channel net} {p VIN n VSS gn PD gp VLP p VLC} {
     reach $channel $net 0.0
 }
 
-# Metal4 risers join each net's tracks in different channels
+# Metal4 risers join each net's tracks in different channels. The risers of
+# X and Y go first and keep the others 3 um further off than usual.
+set reference {X Y}
+set nets [lsort -unique [concat {*}[concat {*}[dict values $channels]]]]
+foreach net $reference { set nets [lsearch -all -inline -not -exact $nets $net] }
 set column 0
-foreach net [lsort -unique [concat {*}[dict values $channels]]] {
+foreach net [concat $reference $nets] {
     set present {}
     set ys {}
-    foreach channel {r n gn gp p} {
+    foreach channel [dict keys $channels] {
         if {![dict exists $spans [list $channel $net]]} continue
         lappend present $channel
         lappend ys [track_y $channel $net]
@@ -406,19 +453,37 @@ foreach net [lsort -unique [concat {*}[dict values $channels]]] {
         }
     }
     set x_best [expr {max($x_best, $riser_x0 + 1.0)}]
+    set keep [expr {$net in $reference ? 6.3 : 0.3}]
     for {set step 0} {1} {incr step} {
         set rx [expr {$x_best + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.3}]
-        if {$rx >= $riser_x0 + 1.0 && [column_free $rx 0.3 $y1 $y2]} break
+        if {$rx >= $riser_x0 + 1.0 && [column_free $rx $keep $y1 $y2]} break
     }
-    occupy $rx 0.3 $y1 $y2
+    occupy $rx $keep $y1 $y2
     incr column
     foreach channel $present {
         via via3 m3 m4 $rx [track_y $channel $net] 0.2 0.2 0.05
         reach $channel $net $rx
     }
     vwire m4 $rx $y1 $y2 0.3
+    puts "riser $net at [format %.2f $rx] over $present"
 }
 puts "risers: $column"
+
+# Nets that share a slot must keep their spans apart
+foreach {channel entries} $channels {
+    foreach entry $entries {
+        set ranges {}
+        foreach net $entry {
+            if {[dict exists $spans [list $channel $net]]} { lappend ranges [dict get $spans [list $channel $net]] }
+        }
+        set ranges [lsort -real -index 0 $ranges]
+        foreach this $ranges next [lrange $ranges 1 end] {
+            if {$next ne "" && [lindex $next 0] - [lindex $this 1] < 1.0} {
+                error "tracks of $entry overlap in channel $channel"
+            }
+        }
+    }
+}
 
 # Tracks
 set channel_end [dict create]
@@ -434,22 +499,29 @@ dict for {key span} $spans {
 }
 
 # Shields: a VSS line in the empty slot next to every net that swings, joined
-# by a Metal4 column at the left edge. Quiet bias nets keep no shield between
-# them, because each shield adds to their load.
-set swinging {PD PDB BST BOOST BOOSTB BOOSTD NX VLB NBB VCB}
+# by a Metal4 column at the left edge. Quiet bias nets and the reference
+# nodes X and Y keep no shield next to them, because each shield adds to
+# their load.
+set swinging {PD PDB BST BOOST BOOSTB BOOSTD NX VLB NBB VCB YB NRB}
+proc swings {entry} {
+    global swinging
+    foreach net $entry {
+        if {$net in $swinging} { return 1 }
+    }
+    return 0
+}
 set shields {}
-foreach {group outward} {{n r} -1 {gn gp} 1 {p} 1} {
+foreach {group outward} {{n r} -1 {r2} -1 {r3} -1 {gn gp} 1 {p} 1} {
     set order {}
     set end 0.0
     foreach channel $group {
-        foreach net [dict get $channels $channel] { lappend order [list $channel $net] }
+        foreach entry [dict get $channels $channel] { lappend order [list $channel $entry] }
         set end [expr {max($end, [dict get $channel_end $channel])}]
     }
     foreach this $order next [lrange $order 1 end] {
-        lassign $this channel net
-        set other [lindex $next 1]
-        if {!($net in $swinging || $other in $swinging)} continue
-        set y [expr {[track_y $channel $net] + $outward * $pitch / 2.0}]
+        lassign $this channel entry
+        if {!([swings $entry] || [swings [lindex $next 1]])} continue
+        set y [expr {[track_y $channel [lindex $entry 0]] + $outward * $pitch / 2.0}]
         hwire m3 $y [expr {$riser_x0 - 0.15}] [expr {$end + 0.5}]
         via via3 m3 m4 $riser_x0 $y 0.2 0.2 0.05
         lappend shields $y
@@ -463,7 +535,7 @@ vwire m4 $riser_x0 [expr {[lindex $shields 0] - 0.15}] [expr {[lindex $shields e
 
 # Port labels, in the schematic's order
 set index 0
-foreach {net channel} {VIN p VSS n PD gn VBP gp VLP gp VLC p} {
+foreach {net channel} {VIN p VSS n PD gn VLP gp VLC p} {
     incr index
     set y [track_y $channel $net]
     box 0.0 [snap [expr {$y - 0.05}]] 0.1 [snap [expr {$y + 0.05}]]
