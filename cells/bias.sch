@@ -316,17 +316,13 @@ N 6520 520 6520 670 {}
 N 6520 600 6600 600 {}
 N 6520 700 6520 730 {}
 N 6520 730 6520 1440 {}
-N 6640 300 6640 570 {}
+N 6640 540 6640 570 {}
 N 6640 600 6680 600 {}
 N 6640 630 6640 710 {}
 N 6640 670 6680 670 {}
 N 6640 770 6640 830 {}
 N 6640 860 6640 890 {}
 N 6640 890 6640 1440 {}
-N 6820 300 6820 330 {}
-N 6820 360 6860 360 {}
-N 6820 390 6820 440 {}
-N 6820 440 6860 440 {}
 T {bias} -200 -160 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -200 1440 0 1 {name=p2 lab=VSS}
@@ -526,8 +522,8 @@ leaks at 70 C with its gate low} 3230 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 720 0 0 {name=M36 l=0.75u w=84u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode, wide so that the sink
 keeps its VDS at fast and 0.9 V} 3230 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 820 0 0 {name=M35 l=2u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {40 units, 20 times 2 I0} 3230 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 820 0 0 {name=M35 l=2u w=78u ng=39 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {39 units, 2.5% under 20 times 2 I0\nfor the drop of M35 at its VDS} 3230 860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3240 620 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 3240 720 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 3200 850 0 0 {name=l68 lab=VSS}
@@ -659,10 +655,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 5840 150 0 0 {name=M77 l=0.13u w=0.3u ng=1 m=1 mo
 T {clamps VLP to VIN} 5780 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5820 150 0 0 {name=l136 lab=PDB}
 T {boost of VLP} 5960 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6100 60 0 0 {name=M78 l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {20 limiter units join the replica} 6200 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6100 160 0 0 {name=M79 l=0.25u w=6u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {20 cascode units} 6200 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 60 0 0 {name=M78 l=0.5u w=19u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {19 limiter units join the replica,\nas many as R5 / R6 less one} 6200 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 160 0 0 {name=M79 l=0.25u w=5.7u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {19 cascode units} 6200 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6100 260 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {boost switch} 6200 230 0 0 0.2 0.2 {}
 C {lab_wire.sym} 6120 115 0 0 {name=l137 sig_type=std_logic lab=NUP}
@@ -683,19 +679,15 @@ T {holds MFB off
 after the boost} 6300 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6480 700 0 0 {name=l147 lab=BOOSTD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6620 600 0 0 {name=M82 l=1u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MFB, 20 MF units, draws
-20 I_R from VLP in the boost} 6700 520 0 0 0.2 0.2 {}
+T {MFB, 20 MF units on their own R6,
+draw the boost units' current,
+both cut from VLP by M80 at once} 6700 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6680 600 0 1 {name=l148 lab=VSS}
-C {lab_pin.sym} 6680 670 0 1 {name=l149 lab=X}
+C {lab_pin.sym} 6680 670 0 1 {name=l149 lab=XB}
+C {lab_pin.sym} 6640 540 3 0 {name=l155 lab=NUCP}
 C {sg13g2_pr/rppd.sym} 6640 740 0 0 {name=R6 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=17 m=1}
-T {R5 / 20} 6790 735 0 0 0.2 0.2 {}
+T {R5 / 19} 6790 735 0 0 0.2 0.2 {}
 C {lab_wire.sym} 6640 805 0 0 {name=l150 sig_type=std_logic lab=NRB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6620 860 0 0 {name=M81 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {grounds R6 in the boost} 6660 920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6600 860 0 0 {name=l151 lab=BOOST}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6800 360 0 0 {name=M86 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {links VLPM to VLP
-in the boost} 6780 470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 6780 360 0 0 {name=l152 lab=BOOSTB}
-C {lab_pin.sym} 6860 360 0 1 {name=l153 lab=VIN}
-C {lab_pin.sym} 6860 440 0 1 {name=l154 lab=VLPM}

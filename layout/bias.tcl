@@ -11,13 +11,13 @@ source [file join [file dirname [info script]] draw.tcl]
 # by nets whose spans lie apart along the row.
 set channels [dict create \
     n {VSS Y VCR NB VC VLP CT VBM N4 N5 NC N12 VC2 VCR2 NS NL NBC NBD VLC VLCR
-       VCB VLB BST PDB BOOSTB NBB BOOST BOOSTD YB NRB NR} \
+       VCB VLB BST PDB BOOSTB NBB BOOST BOOSTD YB NRB NR XB NUCP} \
     gn {X ST VCR NB VC CT Y VC2 VCR2 VCB NBB BST PD PDB BOOST BOOSTB BOOSTD YB} \
     gp {PD BOOSTB BOOST PDB BST VLCR VLPM VLP CT VBM} \
     p {VIN ST VCR Y NB VC VBM CT VLPM {LM1 LR1} {LM2 LR2} {LM3 LR3} {LM4 LR4}
-       {LM5 LR5} {LM6 LR6} {LM7 LR7} {LM LR} {NU NUP} {NUC NUCP} VLP VLCR VSS VLC
+       {LM5 LR5} {LM6 LR6} {LM7 LR7} {LM LR} {NU NUP} NUC NUCP VLP VLCR VSS VLC
        VLB BST NX PDB BOOSTB BOOST BOOSTD YB} \
-    r {X VSS NRB} \
+    r {X VSS NRB XB} \
     r2 {VLPM VLCR VLB} \
     r3 {NR VSS VLCR VLC}]
 
@@ -95,8 +95,8 @@ proc gate_pin {row x net} {
 # Source or drain stripe: a Metal2 drop from the stripe to its track. ST
 # leaves its NMOS upwards into the gate channel, which spares it a riser
 # across the NMOS channel, because its start-up timing hangs on its load.
-# X leaves M82 and M66 upwards as well, so that its stripes do not run
-# beside the VLP stripes of the same devices down the NMOS channel.
+# X leaves M66 upwards as well, so that its stripe does not run beside
+# the VLP stripe of the same device down the NMOS channel.
 proc sd_pin {row x yc net} {
     global ptap_y ntap_y
     if {$row eq "n" && $net in {ST X}} {
@@ -162,7 +162,7 @@ proc device {row x w l nf gate drain source {cover 100}} {
 # then the cascode branches, M21, the boost timer and the boost sinks.
 set nmos {
     M81 2 0.13 1 BOOST NRB VSS
-    M82 0.5 1 20 YB VLP X
+    M82 0.5 1 20 YB NUCP XB
     M66 0.5 1 1 Y VLP X
     M85 0.3 0.13 1 BOOSTD YB VSS
     M83 0.5 0.13 1 BOOST Y YB
@@ -201,7 +201,7 @@ set nmos {
     M48 0.3 0.13 1 BOOSTB BOOST VSS
     M50 0.15 0.13 1 BOOST BOOSTD VSS
     M51 0.3 0.13 1 BOOSTD NBB VSS
-    M35 2 2 40 NBB NBC VSS
+    M35 2 2 39 NBB NBC VSS
 }
 # M65 has a contact over a fifth of its gate, which keeps 30 um of Metal1 off X
 set gate_cover {M65 20}
@@ -232,7 +232,6 @@ set pmos {
     M33 1 0.5 10 VLPM NU VIN
     M39 0.3 0.25 10 VLCR NUC NU
     M34 1 0.13 1 BOOSTB VLPM NUC
-    M86 2 0.13 1 BOOSTB VLPM VLP
     M68 1 0.5 8 VLP LR1 VIN
     M69 1 0.5 8 VLP LR2 LR1
     M70 1 0.5 8 VLP LR3 LR2
@@ -242,8 +241,8 @@ set pmos {
     M74 1 0.5 8 VLP LR7 LR6
     M75 1 0.5 8 VLP LR LR7
     M76 0.3 0.25 1 VLCR VLP LR
-    M78 1 0.5 20 VLP NUP VIN
-    M79 0.3 0.25 20 VLCR NUCP NUP
+    M78 1 0.5 19 VLP NUP VIN
+    M79 0.3 0.25 19 VLCR NUCP NUP
     M80 1 0.13 1 BOOSTB VLP NUCP
     M77 0.3 0.13 1 PDB VLP VIN
     M25 1 0.5 1 VLP CT VIN
@@ -334,9 +333,9 @@ proc resistor_pin {channel x y net} {
 # Resistor rows under the NMOS channel, each below a channel of its own, as
 # name, kind, segments and the nets of the left and right ends. The small
 # resistor of each ratio (R6 to R5, R3 to R2) stands beside the large one,
-# with their common net at the ends that face each other.
+# R3 with its common net at the end that faces R2.
 set resistor_rows {
-    r {R6 rppd 18 NRB X R5 rppd 346 X VSS}
+    r {R6 rppd 18 NRB XB R5 rppd 346 X VSS}
     r2 {R3 rppd 18 VLB VLPM R2 rppd 360 VLPM VLCR}
     r3 {R1 rppd 220 NR VSS R4 rhigh 120 VLCR VLC}
 }
