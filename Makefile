@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists controller layout extracted plot datasheet schematics main test unit smoke reset logic flow regeneration ranges crossings records same-circuit clean
+.PHONY: all netlists controller layout extracted plot datasheet schematics main test unit smoke reset logic flow regeneration ranges crossings records breakdown same-circuit clean
 
 all: netlists controller layout extracted
 
@@ -53,7 +53,7 @@ doc/power_core_layout.png: build/layout/power_core.gds layout/plot_power_core.py
 # Pictures of the leaf schematics for the notes. xschem writes PNG only with a display,
 # so it writes SVG here and rsvg-convert (Debian's librsvg2-bin) makes the PNG.
 PICTURES := bias comparator ladder nonoverlap
-SIZE_bias := 4000 1400
+SIZE_bias := 7200 1500
 SIZE_comparator := 3000 1000
 SIZE_ladder := 1600 1800
 SIZE_nonoverlap := 3000 1300
@@ -166,6 +166,15 @@ ranges: all
 records: all
 	signoff sim benches/records.toml records --corner typical,slow,fast --at vdd=1.0 -j 3 --out build/records
 	$(PYTHON) -m measure.model_records --collect build/records
+
+# Current from VIN of each block in the efficiency bench at fast and typical, outside CI;
+# the figures land in build/breakdown/run/spec/values.csv and the notes record them
+BREAKDOWN_CORNERS ?= fast,typical
+
+breakdown: all
+	@rm -rf build/breakdown && mkdir -p build/breakdown
+	$(PYTHON) -m measure.breakdown build spice/sc_converter.spice benches/efficiency.sp build/breakdown
+	signoff sim benches/breakdown.toml breakdown --corner $(BREAKDOWN_CORNERS) --at vdd=1.0 -j 2 --out build/breakdown/run
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI.
 # Every result is kept in build/crossings.log, misses too, and the target fails on a miss.
