@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and ran no simulation. Each fault below was shown with its failing case and fixed in the plan, and no limit was eased. A second reading of the plan gave the cases R1 to R5, which were taken into the first transistor cut. A review of the first transistor circuit gave R6 to R8, each with its run. After R6 to R8 were repaired, a reviewer who had only the specification and the changed design worked concrete cases through it and ran them on the extracted core, which gave R9 to R14. The runs of R9 to R14 were scratch decks and copies of the sign-off configuration outside the project, and none of these cases is repaired yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and ran no simulation. Each fault below was shown with its failing case and fixed in the plan, and no limit was eased. A second reading of the plan gave the cases R1 to R5, which were taken into the first transistor cut. A review of the first transistor circuit gave R6 to R8, each with its run. After R6 to R8 were repaired, a reviewer who had only the specification and the changed design worked concrete cases through it and ran them on the extracted core, which gave R9 to R14. The runs of R9 to R14 were scratch decks and copies of the sign-off configuration outside the project. A review of the complete design gave R15 to R22, and a reading of the second-phase plan against the built design gave R23 to R27. The Fix column says which cases are repaired, and every case that is not stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R7
      - ILIM is a 150:1 mirror of one 0.5 µm² replica PMOS. Over 20 fixed-seed mismatch samples at typical it spreads from 11.1 to 21.1 µA (sigma over mean 15.5%), while the corner window of ION has under 2% left, so at 2 sigma low the wake-up at slow takes about 40 µs.
      - High
-     - The replica is a stack of 64 limiter units (8 by 8), and the row ilim_mismatch holds sigma over mean to 3%. The row is still missed at 12.8% after three recorded attempts, because the beta multiplier that sets I0 gives most of the spread and a larger multiplier starts too slowly. Meeting it needs a larger I0 with the comparator tails scaled down.
-     - ilim_mismatch (20 samples at typical, missed and listed in signoff/pending), and wake_up at slow and load_step at fast with the samples of lowest and highest ILIM (seeds 3 and 6, outside CI): 35.8 µs against 30 (missed, listed) and 383.8 to 412.8 mV (met)
+     - Repaired. The replica is a stack of 64 limiter units (8 by 8), and a threshold-over-R reference (the VGS of a long NMOS over an rppd resistor) drives its current, 0.1 µA at every corner, straight through it, with no mirror between. The PTAT beta multiplier only biases that NMOS. The row ilim_mismatch holds sigma over mean to 3%, and gives 2.65% over 20 samples and 2.46% over 60 on the extracted bias (bias notes, Matching). Five earlier attempts with the multiplier as the reference gave 3.5 to 13.9%.
+     - ilim_mismatch (20 samples at every corner, extracted bias)
    * - R8
      - The output capacitor is four cap_cmim of 258 by 258 µm, above the 5,625 µm² that the kit's rule MIM.g allows a MIM device.
      - Medium
@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R10
      - The wake-up at slow misses 30 µs for parts whose ILIM at slow is under about 10.5 to 10.7 µA. Over 20 mismatch samples at slow ILIM spans 9.97 to 17.28 µA (sigma over mean 13.8%), so about 10 to 13% of parts fail, an estimate from a fit through two whole-circuit runs (23.1 µs at 12.25 µA, 33.9 µs at 10.18 µA).
      - High
-     - Not repaired. It needs the ILIM spread of R7 closed, or more limiter current during the wake-up alone.
-     - ilim at slow with 20 samples, and wake_up at slow with R1 of the bias lengthened for a low I0, extracted core; listed in signoff/pending with R7
+     - Repaired with R7. ILIM no longer falls at slow (14.76 µA nominal), and over 20 samples at slow it spans 14.22 to 15.74 µA, so ION at 2/3 and 0.9 V is 21.7 µA nominal on the extracted core.
+     - ilim at slow with 20 samples, and wake_up at slow with the sample of lowest ILIM (seed 9, outside CI): 19.31 µs against 18.91 µs nominal
    * - R11
      - The controller keeps a step-down decision with no time-out. At Vref 500 mV the stage at 2/3 and no load passes the check of the lower tap at 1.2 V, Vin then falls to 0.9 V, and the load's return carries out the 12 µs old decision: Vout falls from 505.1 to 433.5 mV and stays under 470 mV for 3.2 µs at typical.
      - High
@@ -120,5 +120,70 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R14
      - The ION rows at fast are met only without mismatch. Over 20 samples at fast ILIM spans 15.39 to 23.56 µA, and 11 samples lie above the 18.69 µA at which ION at 1/2 and 1.2 V reaches 40 µA in proportion.
      - Low
-     - Not repaired. The ION window needs the ILIM spread of R7 closed.
-     - ilim at fast with 20 samples (schematic bias); the core bench was not run on a sample; listed in signoff/pending
+     - Repaired with R7. ILIM at fast is 14.78 µA nominal and at most 15.82 µA over 20 samples, and ION at 1/2 and 1.2 V is at most 30.9 µA nominal over the corners, so the highest sample gives about 33.1 µA in proportion.
+     - ilim at fast with 20 samples (extracted bias), and the core bench at every corner; the core bench was not run on a sample
+   * - R15
+     - The model's agreement row compares only the mean Vout at Vref 400 mV, which the trip points set, so a model with ILIM halved (error 4.45 mV, lowest Vout 362.8 mV), switch resistances five times larger, flying capacitors halved or a comparator delay of 150 ns still agrees within 5 mV.
+     - High
+     - Not repaired. Own rows that compare the model's lowest and highest Vout and its mean in each load segment with the transistors at every corner, with a planted model fault that only they catch.
+     - listed in signoff/pending
+   * - R16
+     - The logic bench passes a controller that ignores the 1/2 tap check at 2/3, one whose idle window allows 80 running quarters instead of 48, and one that steps down in the middle of a cycle, because its reference reads the controller's own sampled CMP.
+     - High
+     - Not repaired. A reference of the step rules in the bench that reads CMP and CHK itself, with cases at each rule's boundary and the three slips as planted patches.
+     - listed in signoff/pending
+   * - R17
+     - The model takes the plate loads, the discharge resistance, the check comparator's figures and limiter B as typed numbers, and the logic bench runs it with typical figures of an older commit.
+     - Medium
+     - Not repaired. Each parameter from a block run or the extraction at the corner that runs.
+     - listed in signoff/pending
+   * - R18
+     - The kit's Liberty files stop at 1.08 V while VLOGIC falls to 0.9 V, the hold slack of 0.078 ns is under the flow's 0.1 ns margin, and recovery and removal of the reset are not counted.
+     - Medium
+     - Not repaired. Hold slack of at least 0.1 ns, recovery and removal counted, and a recorded transistor-level run of the routed netlist at slow, 0.9 V and 0 C.
+     - listed in signoff/pending
+   * - R19
+     - CMP and CHK reach the controller through one flop each, whose MTBF rests on a regeneration run that CI never repeats.
+     - Medium
+     - Not repaired. Two flops for each input.
+     - listed in signoff/pending
+   * - R20
+     - The drawn bias and nonoverlap generator have no row on themselves alone; signoff/power_core.toml judges only ION at 1/2 on the core's bench.
+     - Low
+     - Not repaired. A configuration of kind analog for each, with one row on the block alone and its real loads.
+     - listed in signoff/pending
+   * - R21
+     - The efficiency at fast was 50.215% against 50%, 22 nA of input current, while runs of one deck spread by 1.1 points.
+     - High
+     - Partly repaired. The comparator tails now carry a flat 0.31 µA instead of 0.50 µA at fast, and the bias, comparators, ladder and nonoverlap generator draw 1.12 µA from VIN at fast against 1.28 µA before (``make breakdown`` on commits f540d6c and aad8bc2), which takes the efficiency at fast from 50.2% to 51.6% on the extracted core and bias. The plan's 52% needs 38 nA less, and is not reached.
+     - efficiency at fast, and ``make breakdown`` (block by block current from VIN, bias notes); listed in signoff/pending
+   * - R22
+     - The power stage bench loaded VBP with a copy of the comparator tail that had drifted from the comparator's own.
+     - Low
+     - Repaired. Every bench's tail copy is checked against the comparator's M4 by a unit test, which fails on a drifted copy (tests/cases/tail_copy_drifted.sp).
+     - tests/test_tail_copies.py in ``make unit``
+   * - R23
+     - Wider PMOS in D to G (the repair of R9) add about 40 nA at fast, against the 22 nA of margin that R21 found.
+     - High
+     - Not repaired, because R9 is not. The added width must switch only at 2/3, and every new load is measured at fast first.
+     - listed in signoff/pending
+   * - R24
+     - A step-down decision that expires within four quarters (the repair of R11) cancels most step downs at typical and 6 µA, and the return to 1/2 comes after the efficiency window.
+     - High
+     - Not repaired, because R11 is not. The decision must be kept until the next cycle boundary and CHK read again there.
+     - listed in signoff/pending
+   * - R25
+     - The planned monitor's guard and long path ignore the ripple of Vout, so a test at the top of the ripple passes while the load fails at the valley, and the level steps straight back up.
+     - High
+     - Not built. Tests launch on the rise of CMP, and the guard and K are sized with the remaining fall of Vout at each corner.
+     - listed in signoff/pending with the monitor
+   * - R26
+     - A well or gate that follows the higher terminal does not stop the backward flow through A and B in P1, and at Vref 500 mV the load alone takes Vout to about 453 to 461 mV before the specified step up.
+     - High
+     - Not repaired. A clocked comparator opens A or B while its top plate is above VIN in P1, and drop_high is recorded with this arithmetic.
+     - drop_high and drop_low, listed in signoff/pending
+   * - R27
+     - A whole-circuit monitor run through three steps down costs 35 to 66 CPU minutes at slow, past signoff's 30-minute time-out.
+     - Medium
+     - Not built. The transistor bench stops at 60 µs with one step down, and the full descent runs on the model and in a recorded make target.
+     - listed in signoff/pending with the monitor

@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator (cells/comparator.sch) is a continuous-time PMOS pair with a cross-coupled NMOS load. The pair sits in its own well and runs in weak inversion from a tail of eight bias units (0.4 uA at typical) gated by VBP. Each decision node (A on the INP side, B on the INN side) carries a diode-connected NMOS and the drain of a cross-coupled one from the other node. Every load device has an rppd resistor in its source with an IR drop of 30 to 75 mV. The resistors then set the current ratios, so the load devices can stay near 1 um2 without their mismatch dominating the offset, and the decision nodes stay light enough for the delay row.
+The comparator (cells/comparator.sch) is a continuous-time PMOS pair with a cross-coupled NMOS load. The pair sits in its own well and runs in weak inversion from a tail of three limiter units gated by VBP. In the converter VBP is the bias cell's VLP, at which one limiter unit (PMOS 1 / 0.5 um) carries 0.1 uA at every corner, so the tail carries 0.31 to 0.32 uA at all three. Each decision node (A on the INP side, B on the INN side) carries a diode-connected NMOS and the drain of a cross-coupled one from the other node. Every load device has an rppd resistor in its source with an IR drop of 30 to 75 mV. The resistors then set the current ratios, so the load devices can stay near 1 um2 without their mismatch dominating the offset, and the decision nodes stay light enough for the delay row.
 
 Both trip points are placed below INP by design. The INP device is 1.225 times as wide as the INN device, so the pair balances with INP about n UT ln 1.225 = 6 mV above INN. OUT rises once INN falls 6 mV plus half the hysteresis below INP, and falls once INN comes back to 6 mV less half the hysteresis below INP. In the main comparator (INP = VREF, INN = VOUT) every P2 carries VOUT well past the upper trip point, so the shift centres the regulated ripple on Vref. In the check comparator (INP = TAP, INN = VREF) the tap must exceed Vref by about 6 mV, which makes the check slightly conservative. The shift follows absolute temperature, from 5.8 mV at the slow corner to 6.9 mV at the fast one.
 
@@ -31,7 +31,7 @@ Ports
      - cell supply, 0.9 to 1.2 V, and ground
    * - VBP
      - in
-     - tail bias from the bias cell
+     - tail gate, the bias cell's VLP in the converter
    * - EN
      - in
      - enable, 0 or VIN levels, low forces OUT low and stops the tail
@@ -53,8 +53,8 @@ Sizes
      - Size (width / length)
      - Reason
    * - tail
-     - PMOS 32 / 1 um, 8 fingers
-     - eight bias units, 0.4 uA, saturated at about 0.1 V
+     - PMOS 3 / 0.5 um, 3 fingers
+     - three limiter units, 0.3 uA, saturated at about 0.1 V
    * - tail switch
      - PMOS 2 / 0.13 um
      - 0.1 mV drop
@@ -86,7 +86,9 @@ Sizes
 Results
 -------
 
-These figures, from the cell before its second stage's mirror was turned (see Design failures, where the later figures stand), come from benches/comparator.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml comparator``. The bench makes VBP with the real bias cell and drives VREF through 10 kohm and INN from a source through 10 kohm. Each OUT drives a kit sg13g2_inv_1 on VLOGIC and 3 fF. The trip points come from 60 mV ramps at 3 mV/us, centred on the designed trip centre 6 mV below Vref. offset_mv is the trip centre minus Vref at 400 mV, so it includes the designed shift. The delay is taken from INN crossing the trip point to OUT crossing VIN/2 for a 5 ns step that lands 20 mV beyond it, and each printed delay is the worse of the two edges. iin_ua is the supply of the 400 mV comparator in the worse of its two static states.
+The tail of three limiter units on VLP replaced a tail of eight PMOS bias units (32 / 1 um) on the former bias cell's PTAT VBP, which carried 0.33, 0.40 and 0.50 uA at slow, typical and fast. With the present tail, the comparator bench on the schematics of the comparator and of the bias cell, before the bias cell's boost was changed, gave a worst delay of 83 ns at slow, 57 ns at typical and 50 ns at fast (limit 96 ns), a hysteresis of 13.7 to 14.4 mV at slow, 16 mV at typical and 12.2 mV at fast, and an offset sigma of 2.51 mV over 40 samples at typical and 1.0 V. The delay at slow is nearly unchanged, because the slow tail current is nearly the same, while at fast the tail gives up speed that the delay row does not need. The README's table holds the sign-off figures of every comparator row.
+
+The figures below are of the former tail and of the cell before its second stage's mirror was turned (see Design failures, where the later figures stand). They come from benches/comparator.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml comparator``. The bench makes VBP with the real bias cell and drives VREF through 10 kohm and INN from a source through 10 kohm. Each OUT drives a kit sg13g2_inv_1 on VLOGIC and 3 fF. The trip points come from 60 mV ramps at 3 mV/us, centred on the designed trip centre 6 mV below Vref. offset_mv is the trip centre minus Vref at 400 mV, so it includes the designed shift. The delay is taken from INN crossing the trip point to OUT crossing VIN/2 for a 5 ns step that lands 20 mV beyond it, and each printed delay is the worse of the two edges. iin_ua is the supply of the 400 mV comparator in the worse of its two static states.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +134,7 @@ At the slow corner with the inputs at 500 mV the pair needs 0.38 V of VSG, which
 Planted fault
 -------------
 
-The [[fault]] entry comparator_tail_starved applies tests/faults/comparator_tail_starved.patch to a copy of the project. The patch gives the tail its eight fingers but the 4 um width of one bias unit, a slip that starves the pair. It was checked on a patched copy with ``signoff sim signoff/sc_converter.toml comparator --corner typical,slow,fast --samples 0`` (schematic), against the same command on the clean cells.
+The [[fault]] entry comparator_tail_starved applies tests/faults/comparator_tail_starved.patch to a copy of the project. The patch gives the tail its three fingers but the 1 um width of one limiter unit, a slip that starves the pair. On the present cell the patched copy gave delays of 121 ns at typical, 190 ns at slow and 84 ns at fast, so the delay row fails at typical and slow. The table below is from the former tail, whose patch kept eight fingers at the 4 um width of one bias unit. It was checked on a patched copy with ``signoff sim signoff/sc_converter.toml comparator --corner typical,slow,fast --samples 0`` (schematic), against the same command on the clean cells.
 
 .. list-table::
    :header-rows: 1

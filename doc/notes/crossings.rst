@@ -50,7 +50,7 @@ The bias cell runs benches/bias.sp, the comparator benches/comparator.sp and the
 Results
 -------
 
-These figures come from one ``make crossings`` run on the schematic, on the cells of commit 253d3f9 (2,741 CPU seconds on a shared machine). Each delay and hysteresis is the worst over the three Vref levels, and each row keeps its sign-off limit.
+These figures come from one ``make crossings CROSSING_JOBS=2`` run on commit ba03529, with the power stage, bias and nonoverlap generator extracted and the comparator from its schematic. Each delay and hysteresis is the worst over the three Vref levels, and each row keeps its sign-off limit.
 
 .. list-table::
    :header-rows: 1
@@ -62,83 +62,89 @@ These figures come from one ``make crossings`` run on the schematic, on the cell
      - fast_weak_passives
      - slow_strong_passives
    * - bias startup_us (at most 4)
-     - 2.76
-     - 2.83
-     - 3.31
-     - 2.85
+     - 3.39
+     - 2.61
+     - **4.19, missed**
+     - 2.62
    * - bias ramp_startup_us
-     - 2.44
-     - 3.03
-     - 1.65
-     - 3.16
+     - 3.07
+     - 0.67
+     - 3.46
+     - 2.88
    * - bias ilim_ua
-     - 12.51
-     - 17.45
-     - 14.77
-     - 15.00
-   * - bias itail_na
-     - 331
-     - 490
-     - 404
-     - 402
-   * - comparator delay_ns (at most 96)
-     - 71.2
-     - 42.3
-     - 50.0
-     - 73.9
-   * - comparator hysteresis_mv (10 to 20, stretch)
-     - 14.7 to 14.7
-     - 14.2 to 14.2
-     - 13.3 to 13.3
-     - 14.0 to 14.8
-   * - comparator offset_mv at 400 mV (design shift about -6)
-     - -5.80
-     - -6.87
-     - -6.78
-     - -5.89
-   * - comparator iin_ua
-     - 0.400
-     - 0.643
-     - 0.545
-     - 0.466
-   * - core ion_half_ua at the corner's Vin (at most 40)
-     - 24.63
-     - 27.81
-     - 29.70
-     - 22.55
-   * - core ion_twothirds_ua at the corner's Vin (18 to 40)
+     - 14.86
+     - 14.55
+     - 11.08
      - 18.88
-     - 27.15
-     - 22.80
-     - 22.87
+   * - bias itail_na
+     - 327
+     - 304
+     - 231
+     - 415
+   * - comparator delay_ns (at most 96)
+     - 66.5
+     - 49.9
+     - 62.3
+     - 71.1
+   * - comparator hysteresis_mv (10 to 20)
+     - 14.6 to 14.7
+     - 11.9 to 12.0
+     - 10.7 to 10.8
+     - 13.8 to 14.9
+   * - comparator offset_mv at 400 mV (design shift about -6)
+     - -5.81
+     - -6.68
+     - -6.58
+     - -5.91
+   * - comparator iin_ua
+     - 0.396
+     - 0.417
+     - 0.331
+     - 0.469
+   * - core ion_half_ua at the corner's Vin (at most 40)
+     - 29.84
+     - 23.76
+     - 21.84
+     - 25.20
+   * - core ion_twothirds_ua at the corner's Vin (18 to 40)
+     - 22.60
+     - 22.09
+     - **16.75, missed**
+     - 28.16
    * - core ion_half_1v0_ua (at least 12)
-     - 20.62
-     - 37.09
-     - 25.03
-     - 31.99
+     - 38.62
+     - 29.16
+     - 22.14
+     - 37.80
    * - core ion_half_1v2_ua (at most 40)
-     - 26.43
-     - **40.61, missed**
-     - 31.30
-     - 34.44
+     - 29.99
+     - 30.74
+     - 22.40
+     - 39.92
    * - core ion_twothirds_1v2_ua (at most 40)
-     - 19.35
-     - 29.77
-     - 22.97
-     - 25.16
+     - 22.65
+     - 23.13
+     - 16.87
+     - 30.13
    * - core ion_third_ua at the corner's Vin (no row)
-     - -2.31
-     - -67.83
-     - -2.18
-     - -41.90
+     - -1.99
+     - -66.86
+     - -2.17
+     - -41.78
 
-Every row but one was met. The comparator's worst delay, 73.9 ns at slow_strong_passives and Vref 500 mV, stays under the 85.3 ns of the slow corner. The slow_high case is the narrowest of the ION rows, 18.88 uA against the 18 uA floor at 2/3.
+The bias sets ILIM as the VGS of MD over R5. At the sign-off corners the process of both moves together (fast transistors with low resistors at 70 C), and ILIM stays within 1.2%. At the crossings they move apart, and ILIM falls to 0.75 of nominal at fast_weak_passives and rises to 1.28 at slow_strong_passives. The former PTAT bias, run at these crossings on commit 253d3f9, was the other way round: it spread 0.81 to 1.22 of typical over the corners and stayed within 2% at the passive crossings, but missed ION at 1/2 and 1.2 V at fast_low (40.61 uA). The window of ION does not hold a spread of 0.75 to 1.28. The 1/2 rows at 1.2 V need ILIM at most 1.29 of nominal and the 2/3 row at least 0.81, so no choice of nominal ILIM meets both crossings, and a reference that follows neither the transistors nor the resistors would need a mirror from the multiplier again, which the matching row cannot take (bias notes, Matching).
 
 Misses
 ------
 
-ION at 1/2 and 1.2 V at fast_low
-   The core bench gave 40.61 uA at ff and 70 C, against 39.32 uA at the fast corner, whose only other difference is Vin before the window (0.9 V for the first 17.7 us here, 1.2 V there). The limiter bias most likely still carries the earlier Vin about 5 us after the last Vin step, through the slow VLC node (R4 with 1 pF to VIN), but this was not traced. The case is not mended yet, because the bias cell is being reworked for matching, and it stays listed until the reworked cell has been run through ``make crossings`` again. The core bench alone was run again at fast_low on the stacked replica and the extracted core, before the drivers' tracks were spaced and M12 was widened (``signoff sim benches/crossings.toml core --corner fast_low --samples 0``). It gave 40.01 uA, still over 40, with 27.40 uA at 1/2 and 26.63 uA at 2/3 at the corner's Vin, 36.45 uA at 1/2 and 1.0 V, and 29.40 uA at 2/3 and 1.2 V. The present M12 adds about 0.5% to each.
+Bias start-up at fast_weak_passives
+   With ILIM and I0 both low, VLPM and with it VLB and VLC reach their levels slowly during the boost, and VLC enters its 10 mV band 4.19 us after the release. The tail current is within 10% of its final value 1.5 us after the release. The case is listed in signoff/pending.
+
+ION at 2/3 at fast_weak_passives
+   ILIM at 0.75 of nominal gives 16.75 uA at 2/3 against the 18 uA that the wake-up budget asks at slow. The wake-up bench itself was run at this crossing (``signoff sim benches/crossings.toml wake_up --corner fast_weak_passives --samples 0``, outside CI), and Vout settled 25.65 us after the release, within the 30 us of the wake-up row, where the sign-off corners give at most 18.91 us. The case is listed in signoff/pending.
+
+ION at 1/2 and 1.2 V at slow_strong_passives
+   It is met with 0.2% to spare (39.92 uA).
 
 Negative ION at 1/3 and 0.9 V
-   At 0.9 V, 1/3 of Vin is below the 400 mV that the bench holds on Vout, so the stage draws current from Vout (down to -67.8 uA at fast_low). No row judges ion_third_ua, and the ratio check keeps 1/3 out of use there, because its tap (0.9 Vin / 3) is then below any Vref in range.
+   At 0.9 V, 1/3 of Vin is below the 400 mV that the bench holds on Vout, so the stage draws current from Vout (down to -66.9 uA at fast_low). No row judges ion_third_ua, and the ratio check keeps 1/3 out of use there, because its tap (0.9 Vin / 3) is then below any Vref in range.

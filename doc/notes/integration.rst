@@ -174,3 +174,51 @@ The power stage's own configuration ran the whole core bench
 A longest step of 10 ns in the core bench, in place of 2 ns, was tried and not kept: it saved 15% and moved ION at 1/2 and 1.2 V by 0.3%, where the fast corner stands 0.7% under its limit.
 
 With all three, the whole ``make test`` of commit e8cbacc, in a clean clone with nothing beside it on an otherwise idle 8-core machine, took 22.7 minutes of wall time and 135.6 CPU minutes (commit 6d51b33, which only renames the folded netlists' variables, took 22.9 minutes and 139.2 CPU minutes with the same figures), counted by the shell of .ci/run over its children (362 CPU minutes for commit bcc8ebf). By the run folders' times, summed over corners and samples: model 19.0 minutes, wake_up 15.5, load_step 15.0, efficiency 15.0, core 14.4, line_step 14.3, comparator 7.1, third 6.4, pd_pulse 6.0, model_only 4.0 and its fault 3.6, power_core's core_half 3.3, flow 2.4, iq 2.2, ilim 1.5, and each of the rest a minute or less.
+
+Current from VIN
+----------------
+
+``make breakdown`` measures where the input current goes. measure/breakdown.py writes a copy of the top level with a zero-volt meter in the VIN pin of every block and a copy of benches/efficiency.sp that simulates it and writes the meters' currents, both into build/breakdown, and the bench runs at fast and typical at 1.0 V. Each block's current is averaged over the efficiency bench's own window of whole ripple cycles, and the measurement fails if the blocks do not add up to the current from VIN within 1%. The table compares the first release (commit f540d6c, the PTAT bias and tails of eight bias units) with the present cell (commit aad8bc2, the threshold-over-R bias and tails of three limiter units on VLP), both at fast with the core, bias and nonoverlap generator extracted.
+
+.. list-table:: Current from VIN at fast, 1.0 V and 6 uA (uA)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - f540d6c
+     - aad8bc2
+     - Change
+   * - bias
+     - 0.319
+     - 0.318
+     - -0.001
+   * - main comparator
+     - 0.599
+     - 0.426
+     - -0.173
+   * - ladder
+     - 0.049
+     - 0.045
+     - -0.004
+   * - check comparator
+     - 0.033
+     - 0.027
+     - -0.006
+   * - nonoverlap generator
+     - 0.283
+     - 0.299
+     - +0.016
+   * - power stage
+     - 3.833
+     - 3.864
+     - +0.031
+   * - total from VIN
+     - 5.117
+     - 4.981
+     - -0.136
+   * - efficiency
+     - 50.215%
+     - 51.598%
+     - +1.38 points
+
+The blocks around the power stage take 0.167 uA less, almost all of it in the main comparator's tail. The power stage and the nonoverlap generator are unchanged, and their figures move with the bursts that fall into each run's window. At typical the present cell gave 53.81%, with 0.273 uA into the bias and 0.344 uA into the main comparator. The plan's 52% at fast needs about 38 nA less (design review R21). Halving MD's current source with MD at half its length would keep X and save about 35 nA at fast, but it halves the area of both devices, which the matching row cannot spare (bias notes, Matching), so it was not done.

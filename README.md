@@ -2,12 +2,12 @@
 
 sc_converter is a switched-capacitor step-down converter for IHP SG13G2. It regulates a 350 to 500 mV rail, set by an outside reference, from a 0.9 to 1.2 V cell, and holds 400 mV within ±30 mV under a 0 to 9 µA load. It is meant to power the subthreshold controller of a wearable or implantable sensor chip, and it has a power-down pin and a defined wake-up.
 
-A power stage of nine switches and two 100 pF flying capacitors moves charge into a 400 pF output capacitor at a gain ratio of 1/3, 1/2 or 2/3. A hysteretic comparator compares VOUT with VREF and gates the stage's two-phase clock directly, so the stage runs only while VOUT is low. A resistor ladder on VIN and a second comparator tell the controller which ratio can hold the output. The input switches A and B are each a cascoded PMOS current limiter with static gates (VLP and VLC from the bias) in series with a switch, so the current of a pulse is set by the bias and not by the supply or the corner. The stage regulates the valley of the ripple, and each cycle lifts VOUT above the upper trip point, so the comparator's trip points are placed about 6 mV below VREF by design to centre the ripple on VREF.
+A power stage of nine switches and two 100 pF flying capacitors moves charge into a 400 pF output capacitor at a gain ratio of 1/3, 1/2 or 2/3. A hysteretic comparator compares VOUT with VREF and gates the stage's two-phase clock directly, so the stage runs only while VOUT is low. A resistor ladder on VIN and a second comparator tell the controller which ratio can hold the output. The input switches A and B are each a cascoded PMOS current limiter with static gates (VLP and VLC from the bias) in series with a switch, so the current of a pulse is set by the bias and not by the supply or the corner. The bias sets that current with the threshold of a long NMOS across an rppd resistor, which gives 0.1 µA a limiter unit within about 1% at every corner and 2.5% sigma over mean under mismatch, and the comparator tails are three such units. The stage regulates the valley of the ripple, and each cycle lifts VOUT above the upper trip point, so the comparator's trip points are placed about 6 mV below VREF by design to centre the ripple on VREF.
 
 ```
  VIN ─┬──────────────┬────────────────────────────────┬──────────────────────────┐
       │              │                                │                          │
- PD ─►bias ─VBP────►comparator (main) ◄─ VOUT, VREF   ladder ─TAP─► comparator (check) ◄─ VREF
+ PD ─►bias ─VLP────►comparator (main) ◄─ VOUT, VREF   ladder ─TAP─► comparator (check) ◄─ VREF
       │  └───┐       │ CMP ──────────┐                ▲ CHECK, TAPSEL            │ CHK
       │      │       ▼               │                │                          ▼
  CLK ─┼──────┼──► controller (SystemVerilog, d_cosim) ┴──────────────────────────┘
@@ -117,7 +117,7 @@ Check that each cell's netlist is still the same circuit as in another revision 
 
     make same-circuit SAME_AS=60d9073
 
-Three longer runs stay outside CI, and their results are recorded in the notes, misses too. `make records` runs the real-number model, with block runs at each corner, through the line drops at both ends of the Vref range, the load step at Vref 350 and 500 mV and the efficiency against load, and writes doc/records (doc/notes/model.rst). `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst). `make regeneration` simulates the PDK's flop that samples CMP at the slow corner, for the synchroniser's MTBF (doc/notes/controller.rst).
+Five longer runs stay outside CI, and their results are recorded in the notes, misses too. `make records` runs the real-number model, with block runs at each corner, through the line drops at both ends of the Vref range, the load step at Vref 350 and 500 mV and the efficiency against load, and writes doc/records (doc/notes/model.rst). `make ranges` runs the line drops at both ends of the Vref range at the typical corner (doc/notes/integration.rst). `make crossings` runs the bias, comparator and power stage benches where process, supply, temperature and passives cross (doc/notes/crossings.rst). `make breakdown` runs the efficiency bench at fast and typical with a meter in the VIN pin of each block and prints each block's current (doc/notes/integration.rst, Current from VIN). `make regeneration` simulates the PDK's flop that samples CMP at the slow corner, for the synchroniser's MTBF (doc/notes/controller.rst).
 
 ## Limits of use
 
@@ -130,9 +130,11 @@ A fast fall of VIN can take VOUT below the band at the ends of the Vref range, b
 
 At Vref 500 mV VOUT stays below 470 mV for 2.5 µs. At Vref 400 mV the same drop stays within the band at every corner (the line-step row). Neither end case was run at the slow or fast corner.
 
-On slow silicon at 0 C the stage cannot hold Vref above about 470 mV with VIN at 0.9 V. At Vref 500 mV it carries 6.3 µA at 2/3, so with 9 µA VOUT settles at about 482 mV, set by the switches' headroom (design review R9). From 0.95 V of VIN it carries 16.5 µA at 500 mV.
+On slow silicon at 0 C the stage cannot hold Vref above about 470 mV with VIN at 0.9 V. At Vref 500 mV it carries 6.3 µA at 2/3, so with 9 µA VOUT settles at about 482 mV, set by the switches' headroom (design review R9). From 0.95 V of VIN it carries 16.5 µA at 500 mV. These figures are of the former bias cell, whose limiter current at slow was 17% lower than now, and they were not run again with the present one.
 
 A step-down decision is kept until the stage next runs, so a fall of VIN after the check at no load can take VOUT to 433.5 mV at Vref 500 mV and typical when the load returns (design review R11).
+
+The limiter current follows the threshold of an NMOS over an rppd resistor. Where the transistors and the resistors fall at opposite process corners it moves to 0.75 of nominal (fast transistors, resistors at their high corner, 70 °C) and 1.28 (slow transistors, resistors at their low corner, 0 °C). In the first case the stage carries 16.75 µA at 2/3, VOUT still settles within 25.65 µs of the release at 9 µA, and the bias takes 4.19 µs to start against 4 µs (doc/notes/crossings.rst).
 
 The IP holds about 403,000 µm² of MIM capacitor (the 400 pF output capacitor, the flying capacitors and the bias), 2.3 times the 174,800 µm² per chip that the PDK's recommended rule MIM.gR allows. Plan the chip's MIM budget for it.
 

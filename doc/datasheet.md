@@ -2,14 +2,14 @@
 
 sc_converter is a switched-capacitor step-down converter for IHP SG13G2. It takes a 0.9 to 1.2 V cell and regulates a rail of 350 to 500 mV, set by an outside reference, for a subthreshold load of up to 9 µA. At Vref 400 mV it holds VOUT within ±30 mV over the whole load and input range. It has a power-down pin and a defined wake-up, and it needs a 10.4 MHz clock.
 
-The power stage has nine switches and two 100 pF flying capacitors, and it moves charge into a 400 pF output capacitor at a ratio of 1/3, 1/2 or 2/3. A hysteretic comparator compares VOUT with VREF and gates the stage's two-phase clock directly, so the stage runs only while VOUT is low. A resistor ladder on VIN and a second comparator tell the controller which ratio can hold the output. The input switches are PMOS current limiters with static gates, so the charge of a pulse is set by the bias current and not by the supply or the process corner.
+The power stage has nine switches and two 100 pF flying capacitors, and it moves charge into a 400 pF output capacitor at a ratio of 1/3, 1/2 or 2/3. A hysteretic comparator compares VOUT with VREF and gates the stage's two-phase clock directly, so the stage runs only while VOUT is low. A resistor ladder on VIN and a second comparator tell the controller which ratio can hold the output. The input switches are PMOS current limiters with static gates, so the charge of a pulse is set by the bias current and not by the supply or the process corner. That current is 15 µA a limiter at every corner, with 2.5% sigma over mean under mismatch.
 
 ## Block diagram
 
 ```
  VIN ─┬──────────────┬────────────────────────────────┬──────────────────────────┐
       │              │                                │                          │
- PD ─►bias ─VBP────►comparator (main) ◄─ VOUT, VREF   ladder ─TAP─► comparator (check) ◄─ VREF
+ PD ─►bias ─VLP────►comparator (main) ◄─ VOUT, VREF   ladder ─TAP─► comparator (check) ◄─ VREF
       │  └───┐       │ CMP ──────────┐                ▲ CHECK, TAPSEL            │ CHK
       │      │       ▼               │                │                          ▼
  CLK ─┼──────┼──► controller (SystemVerilog)  ────────┴──────────────────────────┘
@@ -22,7 +22,7 @@ The power stage has nine switches and two 100 pF flying capacitors, and it moves
 
 | Block | Contents |
 |---|---|
-| bias | weak-inversion beta multiplier on an rppd resistor with a start-up branch, cascoded PMOS replica for the limiter gates VLP and VLC |
+| bias | the VGS of a long NMOS over an rppd resistor drives 0.1 µA through a cascoded replica of one limiter unit, which gives the limiter and comparator tail gate VLP; a weak-inversion beta multiplier with a start-up branch biases that NMOS and the cascode level VLC; a timed boost charges VLP and VLC at start-up |
 | comparator | PMOS input pair in weak inversion with a cross-coupled load and built-in hysteresis, used twice (main and check) |
 | ladder | rhigh divider with taps at 0.45 and 0.30 of VIN, switched on only during a check |
 | nonoverlap | gating by RUN and CMP, then two non-overlapping phases P1 and P2 with their complements |
@@ -143,6 +143,6 @@ On slow silicon at 0 °C the stage cannot hold Vref above about 470 mV with VIN 
 
 A step-down decision is kept until the stage next runs, so a fall of VIN after the check at no load can take VOUT to 433.5 mV at Vref 500 mV and typical when the load returns.
 
-The limiter current of A and B varies by 12.3% (sigma over mean of 20 fixed-seed mismatch samples at typical, with the drawn bias, its fingers folded; 9.5% with every finger drawn on its own), against 3% planned. A part whose limiter current is low wakes up more slowly: at slow with the lowest of 20 samples of an earlier bias cell (19% below nominal) the wake-up took 35.8 µs on the schematic against 30 µs.
+The limiter current of A and B is 15 µA at every corner of the specification and varies by 2.5% (sigma over mean of 60 fixed-seed mismatch samples at typical, drawn bias; 2.65% over the 20 samples of the sign-off). It follows the threshold of an NMOS over an rppd resistor, so where the transistors and the resistors fall at opposite process corners it moves more: 0.75 of nominal with fast transistors, resistors at their high corner and 70 °C, and 1.28 with slow transistors, resistors at their low corner and 0 °C (`make crossings`, extracted). In the first case the stage carries 16.75 µA at 2/3 against the 18 µA planned for the wake-up at slow, VOUT still settles 25.65 µs after the release with 9 µA (against 30 µs), and the bias takes 4.19 µs to start against 4 µs.
 
 No noise figure is given. ngspice's devices are silent in transient, and no .noise estimate of the clocked loop was made.
