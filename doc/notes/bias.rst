@@ -3,7 +3,7 @@ Bias
 
 The bias cell (cells/bias.sch) gives the power-stage limiters and the comparator tails one gate level, VLP, and the limiter cascodes a second, VLC. A limiter unit is a PMOS 1 um wide and 0.5 um long. The current of one unit under VLP is set by a threshold-over-resistor reference and does not follow the corner: IREP = 0.1 uA, so a limiter of 150 units carries 15 uA and a comparator tail of three units 0.3 uA at every corner.
 
-A weak-inversion beta multiplier on an rppd resistor gives I0 = UT ln 8 / R1 = 25 nA (R1 = 2.3 Mohm), PTAT over rppd. Its PMOS bias units (4 um wide, 1 um long) gate from the internal node VBM. Two of them drive 2 I0 into node Y, which a long NMOS MD (0.3 / 40 um, moderate inversion) holds at the level where MD's gate, node X, carries that current. The follower MF (0.5 / 1 um) takes its gate from Y and its source is X, so X settles at the VGS of MD, and R5 (rppd, 3.6 Mohm) from X to VSS draws I_R = VGS / R5. MF's drain is VLP itself. I_R therefore flows from VIN through the limiter replica, a stack of eight devices in series of eight limiter units each, with the strength of one unit on 32 um2, and through the replica's cascode unit into VLP. No mirror stands between the resistor and the replica. The VGS of MD falls with temperature and with a fast process, and rppd does the same, so I_R stays within 1% of 0.1 uA over the three corners. The X-Y loop has 0.15 pF on Y (C11), which gives about 65 degrees of phase margin at 330 kHz.
+A weak-inversion beta multiplier on an rppd resistor gives I0 = UT ln 8 / R1 = 25 nA (R1 = 2.3 Mohm), PTAT over rppd. Its PMOS bias units (4 um wide, 1 um long) gate from the internal node VBM. Two of them drive 2 I0 into node Y, which a long NMOS MD (0.3 / 40 um, moderate inversion) holds at the level where MD's gate, node X, carries that current. The follower MF (0.5 / 1 um) takes its gate from Y and its source is X, so X settles at the VGS of MD, and R5 (rppd, 3.6 Mohm) from X to VSS draws I_R = VGS / R5. MF's drain is VLP itself. I_R therefore flows from VIN through the limiter replica, a stack of eight devices in series of eight limiter units each, with the strength of one unit on 32 um2, and through the replica's cascode unit into VLP. No mirror stands between the resistor and the replica. The VGS of MD falls with temperature and with a fast process, and rppd does the same, so I_R stays within 1% of 0.1 uA over the three corners. The X-Y loop has 0.15 pF on Y (C11), which gave about 65 degrees of phase margin and 16 dB of gain margin at a unity-gain frequency of 330 kHz in an ac run of the schematic outside CI. No row of the sign-off judges that loop's stability yet, and it stands in signoff/pending.
 
 The cascode level comes from a second, half-strength replica in its own branch (VLPM): eight in series of four units at 2 I0, the limiters' current density, with its cascode unit on VLCR. Its current flows on through R2 (rppd, 3.8 Mohm) to VLCR and into a cascoded NMOS sink of two NB units. The limiter unit then works at a VSD of 2 I0 R2 less the cascode's excess VSG, which is PTAT and holds the limiters out of triode at every corner, 0.10 V at slow and 0.14 V at fast. The limiters in the power stage see the same VSD, because their cascodes are 150 copies of the replica cascode at the same current density. VLC is VLCR through R4 (rhigh, about 7 Mohm) with 1 pF to VIN, so the charge that the cascode gates take at each switching edge reaches R2 only weakly. VLP carries 4.1 pF to VIN. The sink cascode M13 has its own gate VCR, made by I0 / 2 into two diodes at the densities of M13 and M3, which keeps the sink at 1.97 to 1.98 I0.
 
