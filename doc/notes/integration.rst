@@ -28,7 +28,7 @@ A looser tolerance stopped runs
    With reltol 1e-3, ngspice's default, the typical load step took 6.9 CPU minutes, but in the sign-off run the line step at the slow corner stopped at 24.8 µs with "Timestep too small", while the main comparator was switching. A run of its first 30 µs with the iteration limit raised to 40 stopped at the same point. Ten more runs of its first 30 µs at reltol 1e-3, with the largest step moved between 4.8 and 10.1 ns or a capacitance of 10 or 100 aF added to every node, stopped once more, at 23.4 µs with 10 aF. ngspice named no node, and the cause has not been traced. The tolerance stays at reltol 1e-4, at which no run has stopped part-way, in the earlier sign-off runs or in this work.
 
 Efficiency run stopped at fast with the new bias
-   In the first sign-off run of the threshold-over-R bias (commit c3c2c82), the efficiency bench at fast stopped at 61.56 us with "Timestep too small", cause unrecorded, as Vout reached the lower trip point and the main comparator began to switch, so the row had no value. A copy of the run folder stopped at the same time point, and with the transient iteration limit raised to 100 as well. A copy that saved the bias cell's internal nodes showed them all steady through the stop, XB held at 145 mV by leakage alone, and named no node. With a 1 Tohm shunt on every node (rshunt=1e12) the copy ran to the end and gave 51.59%, and with steps of at most 5 ns it gave 51.56%. signoff/sc_converter.toml now sets rshunt=1e12 for every bench. The shunts draw about 1 pA a volt a node, which adds to every current figure and takes from the efficiency, and on the bias bench they moved startup_us by at most 0.09 us and every level and current by under 0.1%. Which node held Newton's iteration from converging was not traced.
+   In the first sign-off run of the threshold-over-R bias (commit c3c2c82), the efficiency bench at fast stopped at 61.56 us with "Timestep too small", cause unrecorded, as Vout reached the lower trip point and the main comparator began to switch, so the row had no value. A copy of the run folder stopped at the same time point, and with the transient iteration limit raised to 100 as well. A copy that saved the bias cell's internal nodes showed them all steady through the stop, XB held at 145 mV by leakage alone, and named no node. With a 1 Tohm shunt on every node (rshunt=1e12) the copy ran to the end and gave 51.59%, and with steps of at most 5 ns it gave 51.56%. signoff/sc_converter.toml now sets rshunt=1e12 for every bench. The shunts draw about 1 pA a volt a node, which adds to every current figure and takes from the efficiency, and on the bias bench they moved startup_us by at most 0.09 us and every level and current by under 0.1%. Between the sign-off runs of commits c3c2c82 and 7ad8deb they raised the power-down current from 113.24 to 113.47 nA and the no-load current from 0.62102 to 0.62133 uA, and the efficiency at fast read 51.589%. Which node held Newton's iteration from converging was not traced.
 
 Efficiency read from part of a burst pattern
    The efficiency was the mean power from 1 µs after the return to 1/2 to the end of the run. The bursts are unequal: a burst that ends after P1 leaves the flying capacitors charged, and the next one draws less from VIN. At typical the input charge of single ripple cycles ranged from 4.7 to 12.7 pC, and the two ends of the window also found the output capacitor at different voltages. Five runs of the same typical deck with different step and tolerance settings read 53.7 to 57.5% this way. The efficiency is now taken between two rising crossings of the ripple's middle that are at least 10 µs apart. Of all such pairs, it takes the one whose flying capacitors store the most nearly equal energy, per second of window, so that charge still stored at the end is not counted as spent. The bench saves the flying capacitors' plates for this. The same five runs now read 57.7 to 58.8%; the tightest (2 ns, reltol 1e-4) read 58.5%, and the sign-off settings (10 ns, reltol 1e-4) 58.1%. These five runs were copies of the signoff run folder run by hand.
@@ -176,7 +176,7 @@ The power stage's own configuration ran the whole core bench
 
 A longest step of 10 ns in the core bench, in place of 2 ns, was tried and not kept: it saved 15% and moved ION at 1/2 and 1.2 V by 0.3%, where the fast corner stands 0.7% under its limit.
 
-With all three, the whole ``make test`` of commit e8cbacc, in a clean clone with nothing beside it on an otherwise idle 8-core machine, took 22.7 minutes of wall time and 135.6 CPU minutes (commit 6d51b33, which only renames the folded netlists' variables, took 22.9 minutes and 139.2 CPU minutes with the same figures), counted by the shell of .ci/run over its children (362 CPU minutes for commit bcc8ebf). By the run folders' times, summed over corners and samples: model 19.0 minutes, wake_up 15.5, load_step 15.0, efficiency 15.0, core 14.4, line_step 14.3, comparator 7.1, third 6.4, pd_pulse 6.0, model_only 4.0 and its fault 3.6, power_core's core_half 3.3, flow 2.4, iq 2.2, ilim 1.5, and each of the rest a minute or less.
+With all three, the whole ``make test`` of commit e8cbacc, in a clean clone with nothing beside it on an otherwise idle 8-core machine, took 22.7 minutes of wall time and 135.6 CPU minutes (commit 6d51b33, which only renames the folded netlists' variables, took 22.9 minutes and 139.2 CPU minutes with the same figures), counted by the shell of .ci/run over its children (362 CPU minutes for commit bcc8ebf). The run of commit 7ad8deb, with the threshold-over-R bias and the 1 Tohm shunts, took 21.7 minutes of wall time and 132.9 CPU minutes in the same way. By the run folders' times, summed over corners and samples: model 19.0 minutes, wake_up 15.5, load_step 15.0, efficiency 15.0, core 14.4, line_step 14.3, comparator 7.1, third 6.4, pd_pulse 6.0, model_only 4.0 and its fault 3.6, power_core's core_half 3.3, flow 2.4, iq 2.2, ilim 1.5, and each of the rest a minute or less.
 
 Current from VIN
 ----------------
