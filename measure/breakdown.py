@@ -103,10 +103,7 @@ def measure(path, settle, least):
     """Mean current of each metered block in A over the efficiency window, by meter name, and VIN's."""
     waves = wave.read(path)
     time = wave.column(waves, "time")
-    start = efficiency.half_since(waves) + settle
-    if time[-1] - start < least:
-        raise wave.WaveError(f"only {(time[-1] - start) * 1e6:.2f} us at 1/2 after settling, less than {least * 1e6:g} us")
-    first, last = efficiency.matched_window(waves, start, time[-1], least)
+    _, _, first, last = efficiency.window(waves, settle, least)
     meters = sorted(name for name in waves if name.startswith("i(v.xdut.vm_"))
     if not meters:
         raise wave.WaveError("no block meters in the waveform")

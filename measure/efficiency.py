@@ -92,17 +92,24 @@ def matched_window(waves, start, stop, least):
     return best[1], best[2]
 
 
-def measure(path, settle, least):
-    """Efficiency in percent over whole ripple cycles, and ripple in mV, from settle after the return to 1/2."""
-    waves = wave.read(path)
+def window(waves, settle, least):
+    """Start and end of the judged run at 1/2, and the window of whole ripple cycles within it."""
     time = wave.column(waves, "time")
     start = half_since(waves) + settle
     stop = time[-1]
     if stop - start < least:
         raise wave.WaveError(f"only {(stop - start) * 1e6:.2f} us at 1/2 after settling, less than {least * 1e6:g} us")
+    first, last = matched_window(waves, start, stop, least)
+    return start, stop, first, last
+
+
+def measure(path, settle, least):
+    """Efficiency in percent over whole ripple cycles, and ripple in mV, from settle after the return to 1/2."""
+    waves = wave.read(path)
+    time = wave.column(waves, "time")
+    start, stop, first, last = window(waves, settle, least)
     vin = wave.column(waves, "v(vin)")
     vout = wave.column(waves, "v(vout)")
-    first, last = matched_window(waves, start, stop, least)
     # the input source reads negative while it delivers, the load meter positive
     input_power = -signal.mean(time, signal.product(vin, wave.column(waves, "i(vin)")), first, last)
     output_power = signal.mean(time, signal.product(vout, wave.column(waves, "i(vmeter)")), first, last)

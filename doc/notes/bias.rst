@@ -281,7 +281,7 @@ The row ilim_mismatch holds the sigma over the mean of ILIM to at most 0.03 (3%)
 
 The row is met. ngspice draws the mismatch of each device in netlist order, and the extraction lists the devices in another order than the schematic, so a seed gives different samples on the two netlists. Over 60 samples both give 2.46%, and the 20-sample figures of 1.55% and 2.65% are two estimates of it. The 20-sample figure itself spreads by about 16% (one sigma) from one set of seeds to another, so the row has about one sigma of margin.
 
-The shares below were found on the schematic of the reference, before the boost was changed, by keeping the kit's mismatch on one group of devices and switching it off on all others (mm_ok = 0), 20 seeds at typical each. They are estimates of the same 16% uncertainty, and their root sum of squares (2.9%) is close to the whole figure.
+The shares below were found on scratch netlists of the cell's schematic before its boost was changed (not a commit), run with ngspice and the kit's mismatch sections outside the sign-off, by keeping the kit's mismatch on one group of devices and switching it off on all others (mm_ok = 0), 20 seeds at typical each. They are estimates of the same 16% uncertainty, and their root sum of squares (2.9%) is close to the whole figure.
 
 .. list-table:: Shares of the ILIM spread, 20 samples at typical, schematic
    :header-rows: 1

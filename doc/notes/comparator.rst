@@ -86,7 +86,7 @@ Sizes
 Results
 -------
 
-The tail of three limiter units on VLP replaced a tail of eight PMOS bias units (32 / 1 um) on the former bias cell's PTAT VBP, which carried 0.33, 0.40 and 0.50 uA at slow, typical and fast. With the present tail, the comparator bench on the schematics of the comparator and of the bias cell, before the bias cell's boost was changed, gave a worst delay of 83 ns at slow, 57 ns at typical and 50 ns at fast (limit 96 ns), a hysteresis of 13.7 to 14.4 mV at slow, 16 mV at typical and 12.2 mV at fast, and an offset sigma of 2.51 mV over 40 samples at typical and 1.0 V. The delay at slow is nearly unchanged, because the slow tail current is nearly the same, while at fast the tail gives up speed that the delay row does not need. The README's table holds the sign-off figures of every comparator row.
+The tail of three limiter units on VLP replaced a tail of eight PMOS bias units (32 / 1 um) on the former bias cell's PTAT VBP, which carried 0.33, 0.40 and 0.50 uA at slow, typical and fast. With the present tail, the comparator bench on the schematics of the comparator and of the bias cell, run outside the sign-off on scratch netlists of the bias before its boost was changed (not a commit), gave a worst delay of 83 ns at slow, 57 ns at typical and 50 ns at fast (limit 96 ns), a hysteresis of 13.7 to 14.4 mV at slow, 16 mV at typical and 12.2 mV at fast, and an offset sigma of 2.51 mV over 40 samples at typical and 1.0 V. The delay at slow is nearly unchanged, because the slow tail current is nearly the same, while at fast the tail gives up speed that the delay row does not need. The README's table holds the sign-off figures of every comparator row.
 
 The figures below are of the former tail and of the cell before its second stage's mirror was turned (see Design failures, where the later figures stand). They come from benches/comparator.sp on the schematic, run with ``signoff sim signoff/sc_converter.toml comparator``. The bench makes VBP with the real bias cell and drives VREF through 10 kohm and INN from a source through 10 kohm. Each OUT drives a kit sg13g2_inv_1 on VLOGIC and 3 fF. The trip points come from 60 mV ramps at 3 mV/us, centred on the designed trip centre 6 mV below Vref. offset_mv is the trip centre minus Vref at 400 mV, so it includes the designed shift. The delay is taken from INN crossing the trip point to OUT crossing VIN/2 for a 5 ns step that lands 20 mV beyond it, and each printed delay is the worse of the two edges. iin_ua is the supply of the 400 mV comparator in the worse of its two static states.
 
