@@ -681,6 +681,13 @@ C {lab_pin.sym} 280 3410 0 0 {name=l485 lab=VOUT}
 C {lab_pin.sym} 240 3440 0 0 {name=l486 lab=DISCH}
 C {lab_pin.sym} 280 3470 0 0 {name=l487 lab=VSS}
 C {lab_pin.sym} 280 3440 0 0 {name=l488 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3440 0 0 {name=M125 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 3410 0 0 {name=l827 lab=VOUT}
+C {lab_pin.sym} 540 3440 0 0 {name=l828 lab=VOUT}
+C {lab_pin.sym} 580 3470 0 0 {name=l829 lab=VSS}
+C {lab_pin.sym} 580 3440 0 0 {name=l830 lab=VOUT}
+T {leakage sink in its own well at VOUT,
+four fingers of F and G's PMOS} 590 3480 0 0 0.15 0.15 {}
 T {CF1, 80 MIM units of 28.8 um} -40 3580 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3700 0 0 {name=CF1[79:0] model=cap_cmim w=28.8e-6 l=28.8e-6 spiceprefix=X}
 C {lab_pin.sym} 0 3670 0 0 {name=l489 lab=T1}

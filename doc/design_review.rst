@@ -187,3 +187,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Medium
      - Not built. The transistor bench stops at 60 µs with one step down, and the full descent runs on the model and in a recorded make target.
      - listed in signoff/pending with the monitor
+   * - R28
+     - Parked at no load on fast silicon, leakage of the open A, B, F and G lifts VOUT past 430 mV in 4 ms.
+     - High
+     - Repaired. A PMOS sink at zero VSG in its own VOUT well, twice F and G's PMOS.
+     - idle_drift_vout_max

@@ -27,6 +27,7 @@ WHOLE = "extracted power_core, bias and nonoverlap; comparators and ladder schem
 NETLIST = {
     "load_step": WHOLE, "line_step": WHOLE, "efficiency": WHOLE, "wake_up": WHOLE,
     "pd_current": WHOLE, "iq": WHOLE, "pd_pulse": WHOLE, "third": WHOLE,
+    "idle_drift": "extracted power_core, bias and nonoverlap; main comparator schematic",
     "core": "extracted power_core, bias and nonoverlap",
     "comparator": "schematic", "bias": "extracted bias",
     "ilim": "extracted bias, limiter devices of the bench",

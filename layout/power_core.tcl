@@ -157,7 +157,44 @@ foreach {name sw} $switches {
 # Output discharge
 set x [logic_dev n $x 2 0.13 1 {PD} {VOUT VSS}]
 set x [logic_dev n [expr {$x + $pitch_gap}] 2 0.13 1 {DISCH} {VOUT VSS}]
-set logic_end [expr {$x + 1.0}]
+
+# Leakage sink: four PMOS fingers of 2 by 0.13 um with gate, source and well on
+# VOUT, in a well of their own in the empty end of the gate channel
+set sink_w 2.0
+set sink_nf 4
+set sink_p [expr {0.13 + 0.38}]
+set sink_cx [expr {$x + 5.0}]
+set sink_top 10.0
+set sink_yc [expr {$sink_top - $sink_w / 2.0}]
+set sink_def [devcell sg13_lv_pmos w $sink_w l 0.13 nf $sink_nf m 1 topc 1 botc 0 conn_gates 1 viagate 0]
+place $sink_def $sink_cx [expr {$sink_yc + 0.095}]
+set sink_nets {VOUT VSS VOUT VSS VOUT}
+set sink_tap_y [expr {$sink_top - $sink_w - 1.2}]
+for {set j 0} {$j <= $sink_nf} {incr j} {
+    set sx [expr {$sink_cx + ($j - $sink_nf / 2.0) * $sink_p}]
+    set net [lindex $sink_nets $j]
+    sd_pin n $sx $sink_yc $net
+    if {$net eq "VOUT"} { via via1 m1 m2 $sx $sink_tap_y 0.2 0.2 0.05 }
+}
+
+# Gate up on Metal1 and over to the first source stripe
+set sink_gx [expr {$sink_cx + (0.5 - $sink_nf / 2.0) * $sink_p}]
+set sink_sx [expr {$sink_cx - $sink_nf / 2.0 * $sink_p}]
+set sink_gy [expr {$sink_top + 0.22}]
+set sink_vy [expr {$sink_gy + 0.6}]
+vwire m1 $sink_gx $sink_gy $sink_vy 0.16
+hwire m1 $sink_vy [expr {$sink_sx - 0.15}] [expr {$sink_gx + 0.08}]
+via via1 m1 m2 $sink_sx $sink_vy 0.2 0.2 0.05
+vwire m2 $sink_sx $sink_yc $sink_vy
+
+# Well tie of the sink on VOUT, under the device
+set sink_half 2.5
+rect ntap [expr {$sink_cx - 1.6}] [expr {$sink_tap_y - 0.25}] [expr {$sink_cx + 1.6}] [expr {$sink_tap_y + 0.25}]
+rect ntapc [expr {$sink_cx - 1.5}] [expr {$sink_tap_y - 0.13}] [expr {$sink_cx + 1.5}] [expr {$sink_tap_y + 0.13}]
+rect m1 [expr {$sink_cx - 1.5}] [expr {$sink_tap_y - 0.15}] [expr {$sink_cx + 1.5}] [expr {$sink_tap_y + 0.15}]
+rect nwell [expr {$sink_cx - $sink_half}] [expr {$sink_tap_y - 1.0}] [expr {$sink_cx + $sink_half}] [expr {$sink_top + 1.5}]
+
+set logic_end [expr {$sink_cx + $sink_half + 1.0}]
 
 # Substrate and well ties
 rect ptap 2.0 [expr {$ptap_y - 0.25}] $logic_end [expr {$ptap_y + 0.25}]

@@ -225,3 +225,5 @@ Current from VIN
      - +1.38 points
 
 The blocks around the power stage take 0.167 uA less, almost all of it in the main comparator's tail. The power stage and the nonoverlap generator are unchanged, and their figures move with the bursts that fall into each run's window. At typical the present cell gave 53.81%, with 0.273 uA into the bias and 0.344 uA into the main comparator. The plan's 52% at fast needs about 38 nA less (design review R21). Halving MD's current source with MD at half its length would keep X and save about 35 nA at fast, but it halves the area of both devices, which the matching row cannot spare (bias notes, Matching), so it was not done.
+
+The leakage sink on VOUT (power core notes) was measured the same way, with ``make breakdown`` at fast only, before and after it was added. The power stage took 3.864 uA before and 3.869 uA after, about the 4 nA from VIN that 8 nA out of VOUT costs at 1/2. The bias, the main comparator and the nonoverlap generator moved by under 2 nA. The ladder and the check comparator took 54 nA and 31 nA before and 9 nA and 11 nA after, because a ratio check fell inside the first run's window and not inside the second's, so the totals (4.994 and 4.933 uA, 51.46% and 52.10%) differ by the check and not by the sink.

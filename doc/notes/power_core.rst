@@ -1,13 +1,15 @@
 Power core
 ==========
 
-The power core (cells/power_core.sch) holds the nine switches A to I of the stage, their nine drivers, the two 100 pF flying capacitors CF1 and CF2 and the output discharge. The controller chooses the ratio by the enable lines, and a switch X is closed when (P1 and EN1X) or (P2 and EN2X). The phase table of each ratio is in the architecture and is not repeated here.
+The power core (cells/power_core.sch) holds the nine switches A to I of the stage, their nine drivers, the two 100 pF flying capacitors CF1 and CF2, the output discharge and a leakage sink on VOUT. The controller chooses the ratio by the enable lines, and a switch X is closed when (P1 and EN1X) or (P2 and EN2X). The phase table of each ratio is in the architecture and is not repeated here.
 
 Switches A and B charge the top plates T1 and T2 from VIN. Each is a PMOS limiter of 150 units of the bias replica (sg13_lv_pmos, 1 um wide and 0.5 um long), whose gate stays at VLP in every phase, then a PMOS cascode of 150 units of the replica cascode (0.3 um wide and 0.25 um long), whose gate stays at VLC, then a PMOS switch driven between 0 and VIN. The cascode holds the limiter drain (la, lb) about 0.12 V below VIN while the switch is closed, at the VSD of the replica, so the limiter carries 150 times the replica current whatever the top plate does. Nothing sits in parallel with a limiter. C to G are transmission gates, and H and I are NMOS switches to ground. The bottom plates B1 and B2 are the Metal5 plates of the MIM units.
 
 Each driver is an AOI22 of P1, EN1X, P2 and EN2X. Its output is low while the switch must be closed, and two inverters follow it. The first drives the switch NMOS (closeX) and the second the switch PMOS (openX). H and I have no PMOS and keep only the first inverter.
 
 Two NMOS discharge VOUT, one gated by PD and one by DISCH. Either one alone takes 660 pF from 0.43 V to 20 mV in 2 us at the slow corner.
+
+Between bursts every switch is open, and the stage can only add charge to VOUT. The open switches of A and B leak their top plates up to VIN within about a millisecond at the fast corner, and the PMOS of F and G then have source and gate both at VIN and leak from T1 and T2 into VOUT. The leakage sink M125 takes this charge out again. It is a PMOS of four 2 um fingers at minimum length, the unit of the PMOS of F and G, with its gate, source and well on VOUT and its drain on VSS, so it sits at the same VSG of zero as they do and follows them over process and temperature. With twice their width it outweighs them at every VOUT of the Vref range, so the comparator, and not the leakage, decides when VOUT has fallen far enough for the next burst. It draws about 8 nA from VOUT at fast (ff, 70 C) and about 0.2 nA at typical.
 
 Ports
 -----
@@ -85,6 +87,9 @@ Sizes
    * - discharge
      - NMOS 2 / 0.13, two
      - 660 pF to 20 mV in 2 us at slow
+   * - leakage sink
+     - PMOS 8 / 0.13, 4 fingers, own well on VOUT
+     - twice the PMOS of F and G at the same VSG of zero
    * - AOI22
      - NMOS 0.5, PMOS 1, at 0.13
      - stacked pairs
@@ -192,7 +197,7 @@ Floorplan
 
 The two flying capacitors are equal arrays of 10 by 8 cap_cmim units of 28.8 by 28.8 um (829 um2 each, under the 5,625 um2 that MIM.g allows), CF1 above and CF2 below a centre row of 306 um. In each array the Metal5 bottom plates are joined by a Metal5 bus along the edge that faces the centre row (B1, B2), and the TopMetal1 top plates by a TopMetal1 bus next to it, which every column reaches with its own tab (T1, T2).
 
-The centre row holds, from the bottom: the NMOS channel, the NMOS row, the gate channel, the PMOS row, the PMOS channel and the limiter stacks. Along the rows there are nine slots, one for each driver and its switch, and a tenth for the two discharge NMOS. Each terminal drops on Metal2 to a Metal3 track of its net in the channel next to its row, and Metal4 risers join a net's tracks in different channels. The tracks of T1, B1, T2, B2 and VOUT keep two empty tracks (1.5 um) between them. The nets that switch every cycle (each driver's y, close and open, and P1, P2, P1B and P2B) keep at least one empty track between them, and the three risers of a driver stand 1.2 um apart. T1, B1, T2, B2 and VOUT leave the channels on 1 um Metal4 risers at the right end, beyond the stacks, and climb to the buses of their array. Every port is labelled at the left edge, on Metal3 except VLP (Metal2) and VLC (Metal1). The substrate is tied only to VSS, under the NMOS row, and the one n-well is tied to VIN under the PMOS channel and above the limiters.
+The centre row holds, from the bottom: the NMOS channel, the NMOS row, the gate channel, the PMOS row, the PMOS channel and the limiter stacks. Along the rows there are nine slots, one for each driver and its switch, and a tenth for the two discharge NMOS. The gate channel is empty to the right of the tenth slot, and the leakage sink stands there in an n-well of its own, with its well tie under the device and its stripes dropping to the VSS and VOUT tracks of the NMOS channel. Each terminal drops on Metal2 to a Metal3 track of its net in the channel next to its row, and Metal4 risers join a net's tracks in different channels. The tracks of T1, B1, T2, B2 and VOUT keep two empty tracks (1.5 um) between them. The nets that switch every cycle (each driver's y, close and open, and P1, P2, P1B and P2B) keep at least one empty track between them, and the three risers of a driver stand 1.2 um apart. T1, B1, T2, B2 and VOUT leave the channels on 1 um Metal4 risers at the right end, beyond the stacks, and climb to the buses of their array. Every port is labelled at the left edge, on Metal3 except VLP (Metal2) and VLC (Metal1). The substrate is tied only to VSS, under the NMOS row. The n-well of the PMOS row and the limiters is tied to VIN under the PMOS channel and above the limiters, and the sink's n-well is tied to VOUT.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +242,8 @@ The extraction is capacitance only (parasitics "c"). The table compares the draw
      - 85 fF, 97 fF to VSS
      - 50 fF to VSS
    * - VOUT
-     - 73 fF
-     - 22 fF to VSS, 15 fF to B1
+     - 85 fF
+     - 36 fF to VSS, 15 fF to B1
      - 100 fF to VSS
 
 The capacitance between a top and a bottom plate lies across a flying capacitor and costs no charge. With the plate tracks at the narrow pitch of the other tracks, B1 and T1 had 92 fF and 85 fF more, most of it to each other's tracks and to VOUT, and ION at 2/3 at slow was 17.95 uA instead of 17.99 uA (core bench, ``signoff run`` of power_core.toml before the change, and ``signoff sim`` at slow after it).
@@ -321,3 +326,6 @@ ION at 2/3 at slow under 18 uA on the extracted core
 
 Efficiency at fast under 50% on the extracted core
    The efficiency bench at fast gave 49.14% with the extracted core, against 55.69% with the schematic core, which carries no plate or wiring loads. Two scratch copies of that run folder, run by hand with ngspice, located the loss. Without the 576 fF from each bottom plate to VSS the efficiency was 50.97%, and without any extracted wiring capacitance 56.32%. Most of the rest was charge that VIN delivers at every edge into the wiring of the drivers, which switch in every cycle: their y, close and open tracks ran side by side (78 fF between close and y and 62 fF between close and open, over the nine drivers), and the P1 and P2 tracks shared 63 fF. With empty tracks between these nets and the risers 1.2 um apart, the couplings fell to 35, 28 and 51 fF, and the efficiency at fast rose to 50.88% (``signoff sim`` of the efficiency bench at fast). The bottom plates cannot shed their load, because the Metal5 plate of a MIM unit faces the substrate over its whole area.
+
+VOUT lifted out of the band by leakage at no load on fast silicon
+   With the stage parked between bursts at 1/2 and no load, at fast (ff, 1.2 V, 70 C), VOUT rose from 410 mV to 624 mV in 100 ms (the idle_drift bench before the sink). The open switches of A and B leaked T1 and T2 up to 1.19 V within a millisecond, and the PMOS of F and G, with source and gate both at VIN, then leaked 2.5 nA and 1.7 nA into VOUT, against 1.2 nA out through each discharge NMOS (a scratch copy of the run folder with VOUT held at 430 mV by a source and a meter in every device on VOUT). Nothing else takes charge out of VOUT in regulation, and every load bench hid the drift, because a load of about 2 nA outweighs it. The core now has the leakage sink M125, a copy of that PMOS at the same VSG of zero with twice its width, and the net current into VOUT at 430 mV is -6.8 nA at fast, -1.7 nA with slow NMOS and fast PMOS (sf, 1.2 V, 70 C) where it was +1.5 nA, and -1.2 nA at typical process, 1.2 V and 70 C. A sink of NMOS would not follow the PMOS leakage: with slow NMOS and fast PMOS an NMOS of minimum length leaks 20 times less per micron than the PMOS of F. After the change VOUT falls from 410 mV to 133 mV over the same 100 ms at fast with the stage held parked, With the comparator driving the loop gate and PHI held high, on a scratch copy of the extracted netlist with the sink added by hand and steps of at most 1 us, it stayed between 388.6 and 410 mV while 34 short P1 bursts replaced the sink's charge. That run is not the bench, because with steps of 2 to 10 us, and in some runs at 1 us, the first burst after a long idle or the comparator's flip stopped ngspice with "Timestep too small", so idle_drift keeps the stage parked and the comparator disabled. The efficiency bench at fast read 51.589% before and 51.625% after, and the no-load input current at typical 0.6213 uA both times (``signoff sim`` at one corner each).

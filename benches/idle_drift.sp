@@ -1,0 +1,116 @@
+stage parked between bursts at no load for 100 ms
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supply and the controller's levels, held from the start
+vin vin 0 {vdd}
+vlogic vlogic 0 {vdd}
+vhigh high 0 {vdd}
+
+* bias and main comparator, with the top level's route loads
+xbias vin 0 0 vlp vlc bias
+xroute_vlp vlp 0 cparasitic C=50f
+xroute_vlc vlc 0 cparasitic C=30f
+vlevel level 0 {0.4 + 0}
+rlevel level vref 10k
+xcmp vin 0 vlp active vref vout cmp comparator
+xload_cmp load_cmp cmp vlogic 0 sg13g2_inv_1
+
+* Park the stage as the controller leaves it in regulation at 1/2, with PHI and RUN
+* high and PD and DISCH low, and keep it parked for the whole run, so that only
+* leakage moves VOUT. The loop gate is held low and the comparator is disabled
+* and stays a load on VOUT: its flip at the lower trip point, or a P1 after a long
+* idle, taken with steps of microseconds, stops ngspice with "Timestep too small".
+ractive active 0 1k
+rphi high phi 1k
+rrun high run 1k
+rgate gate 0 1k
+rpd pd 0 1k
+rdisch disch 0 1k
+r1a high en1a 1k
+r1b high en1b 1k
+r1c en1c 0 1k
+r1d high en1d 1k
+r1e high en1e 1k
+r1f en1f 0 1k
+r1g en1g 0 1k
+r1h en1h 0 1k
+r1i en1i 0 1k
+r2a en2a 0 1k
+r2b en2b 0 1k
+r2c en2c 0 1k
+r2d en2d 0 1k
+r2e en2e 0 1k
+r2f high en2f 1k
+r2g high en2g 1k
+r2h high en2h 1k
+r2i high en2i 1k
+
+xnonoverlap vin 0 phi run gate p1 p1b p2 p2b nonoverlap
+xcore vin 0 vout vlp vlc p1 p1b p2 p2b pd disch
++ en1a en1b en1c en1d en1e en1f en1g en1h en1i
++ en2a en2b en2c en2d en2e en2f en2g en2h en2i power_core
+
+* the top level's 400 pF output capacitor, 48 units, and no load
+xcout1 vout 0 cap_cmim w=74.5u l=74.5u
+xcout2 vout 0 cap_cmim w=74.5u l=74.5u
+xcout3 vout 0 cap_cmim w=74.5u l=74.5u
+xcout4 vout 0 cap_cmim w=74.5u l=74.5u
+xcout5 vout 0 cap_cmim w=74.5u l=74.5u
+xcout6 vout 0 cap_cmim w=74.5u l=74.5u
+xcout7 vout 0 cap_cmim w=74.5u l=74.5u
+xcout8 vout 0 cap_cmim w=74.5u l=74.5u
+xcout9 vout 0 cap_cmim w=74.5u l=74.5u
+xcout10 vout 0 cap_cmim w=74.5u l=74.5u
+xcout11 vout 0 cap_cmim w=74.5u l=74.5u
+xcout12 vout 0 cap_cmim w=74.5u l=74.5u
+xcout13 vout 0 cap_cmim w=74.5u l=74.5u
+xcout14 vout 0 cap_cmim w=74.5u l=74.5u
+xcout15 vout 0 cap_cmim w=74.5u l=74.5u
+xcout16 vout 0 cap_cmim w=74.5u l=74.5u
+xcout17 vout 0 cap_cmim w=74.5u l=74.5u
+xcout18 vout 0 cap_cmim w=74.5u l=74.5u
+xcout19 vout 0 cap_cmim w=74.5u l=74.5u
+xcout20 vout 0 cap_cmim w=74.5u l=74.5u
+xcout21 vout 0 cap_cmim w=74.5u l=74.5u
+xcout22 vout 0 cap_cmim w=74.5u l=74.5u
+xcout23 vout 0 cap_cmim w=74.5u l=74.5u
+xcout24 vout 0 cap_cmim w=74.5u l=74.5u
+xcout25 vout 0 cap_cmim w=74.5u l=74.5u
+xcout26 vout 0 cap_cmim w=74.5u l=74.5u
+xcout27 vout 0 cap_cmim w=74.5u l=74.5u
+xcout28 vout 0 cap_cmim w=74.5u l=74.5u
+xcout29 vout 0 cap_cmim w=74.5u l=74.5u
+xcout30 vout 0 cap_cmim w=74.5u l=74.5u
+xcout31 vout 0 cap_cmim w=74.5u l=74.5u
+xcout32 vout 0 cap_cmim w=74.5u l=74.5u
+xcout33 vout 0 cap_cmim w=74.5u l=74.5u
+xcout34 vout 0 cap_cmim w=74.5u l=74.5u
+xcout35 vout 0 cap_cmim w=74.5u l=74.5u
+xcout36 vout 0 cap_cmim w=74.5u l=74.5u
+xcout37 vout 0 cap_cmim w=74.5u l=74.5u
+xcout38 vout 0 cap_cmim w=74.5u l=74.5u
+xcout39 vout 0 cap_cmim w=74.5u l=74.5u
+xcout40 vout 0 cap_cmim w=74.5u l=74.5u
+xcout41 vout 0 cap_cmim w=74.5u l=74.5u
+xcout42 vout 0 cap_cmim w=74.5u l=74.5u
+xcout43 vout 0 cap_cmim w=74.5u l=74.5u
+xcout44 vout 0 cap_cmim w=74.5u l=74.5u
+xcout45 vout 0 cap_cmim w=74.5u l=74.5u
+xcout46 vout 0 cap_cmim w=74.5u l=74.5u
+xcout47 vout 0 cap_cmim w=74.5u l=74.5u
+xcout48 vout 0 cap_cmim w=74.5u l=74.5u
+
+* Start as a 1/2 P2 leaves the stage: VOUT at 410 mV, top plates at VOUT,
+* bottom plates at ground
+.ic v(vout)=0.41 v(xcore.t1)=0.41 v(xcore.t2)=0.41 v(xcore.b1)=0 v(xcore.b2)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(cmp) v(xcore.t1) v(xcore.b1)
+tran 10u 100m
+meas tran vout_max max v(vout)
+meas tran vout_end find v(vout) at=100m
+wrdata idle_drift.txt v(vout) v(cmp) v(xcore.t1) v(xcore.b1)
+.endc
+.end

@@ -20,7 +20,7 @@ A power stage of nine switches and two 100 pF flying capacitors moves charge int
 
 ## Results
 
-The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit 7ad8deb with nothing beside it, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only and each transistor's fingers folded into one device, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V and the loop latency in the model. Every row is met, and the converter's configuration gives SIGNOFF PASS. The items of signoff/pending are the project's own (review cases not yet repaired, parts not yet built and runs outside CI), and none of them is a row of this run. All four planted faults were caught.
+The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit 7ad8deb with nothing beside it, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only and each transistor's fingers folded into one device, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V, the stage parked for 100 ms at no load and the loop latency in the model. Every row is met, and the converter's configuration gives SIGNOFF PASS. The items of signoff/pending are the project's own (review cases not yet repaired, parts not yet built and runs outside CI), and none of them is a row of this run. All four planted faults were caught.
 
 The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors, an LVS match and extraction for power_core, bias and nonoverlap, its row ION at 1/2 (at most 40 µA) on extracted cells only, from a short bench of the first window of the core bench, and its layout fault. With nothing beside the clone, signoff reports the lock comparison as not applicable.
 
