@@ -1,4 +1,5 @@
 stage parked between bursts at no load for 100 ms
+.include $ROOT/spice/sc_converter.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply and the controller's levels, held from the start
@@ -50,55 +51,8 @@ xcore vin 0 vout vlp vlc p1 p1b p2 p2b pd disch
 + en1a en1b en1c en1d en1e en1f en1g en1h en1i
 + en2a en2b en2c en2d en2e en2f en2g en2h en2i power_core
 
-* the top level's 400 pF output capacitor, 48 units, and no load
-xcout1 vout 0 cap_cmim w=74.5u l=74.5u
-xcout2 vout 0 cap_cmim w=74.5u l=74.5u
-xcout3 vout 0 cap_cmim w=74.5u l=74.5u
-xcout4 vout 0 cap_cmim w=74.5u l=74.5u
-xcout5 vout 0 cap_cmim w=74.5u l=74.5u
-xcout6 vout 0 cap_cmim w=74.5u l=74.5u
-xcout7 vout 0 cap_cmim w=74.5u l=74.5u
-xcout8 vout 0 cap_cmim w=74.5u l=74.5u
-xcout9 vout 0 cap_cmim w=74.5u l=74.5u
-xcout10 vout 0 cap_cmim w=74.5u l=74.5u
-xcout11 vout 0 cap_cmim w=74.5u l=74.5u
-xcout12 vout 0 cap_cmim w=74.5u l=74.5u
-xcout13 vout 0 cap_cmim w=74.5u l=74.5u
-xcout14 vout 0 cap_cmim w=74.5u l=74.5u
-xcout15 vout 0 cap_cmim w=74.5u l=74.5u
-xcout16 vout 0 cap_cmim w=74.5u l=74.5u
-xcout17 vout 0 cap_cmim w=74.5u l=74.5u
-xcout18 vout 0 cap_cmim w=74.5u l=74.5u
-xcout19 vout 0 cap_cmim w=74.5u l=74.5u
-xcout20 vout 0 cap_cmim w=74.5u l=74.5u
-xcout21 vout 0 cap_cmim w=74.5u l=74.5u
-xcout22 vout 0 cap_cmim w=74.5u l=74.5u
-xcout23 vout 0 cap_cmim w=74.5u l=74.5u
-xcout24 vout 0 cap_cmim w=74.5u l=74.5u
-xcout25 vout 0 cap_cmim w=74.5u l=74.5u
-xcout26 vout 0 cap_cmim w=74.5u l=74.5u
-xcout27 vout 0 cap_cmim w=74.5u l=74.5u
-xcout28 vout 0 cap_cmim w=74.5u l=74.5u
-xcout29 vout 0 cap_cmim w=74.5u l=74.5u
-xcout30 vout 0 cap_cmim w=74.5u l=74.5u
-xcout31 vout 0 cap_cmim w=74.5u l=74.5u
-xcout32 vout 0 cap_cmim w=74.5u l=74.5u
-xcout33 vout 0 cap_cmim w=74.5u l=74.5u
-xcout34 vout 0 cap_cmim w=74.5u l=74.5u
-xcout35 vout 0 cap_cmim w=74.5u l=74.5u
-xcout36 vout 0 cap_cmim w=74.5u l=74.5u
-xcout37 vout 0 cap_cmim w=74.5u l=74.5u
-xcout38 vout 0 cap_cmim w=74.5u l=74.5u
-xcout39 vout 0 cap_cmim w=74.5u l=74.5u
-xcout40 vout 0 cap_cmim w=74.5u l=74.5u
-xcout41 vout 0 cap_cmim w=74.5u l=74.5u
-xcout42 vout 0 cap_cmim w=74.5u l=74.5u
-xcout43 vout 0 cap_cmim w=74.5u l=74.5u
-xcout44 vout 0 cap_cmim w=74.5u l=74.5u
-xcout45 vout 0 cap_cmim w=74.5u l=74.5u
-xcout46 vout 0 cap_cmim w=74.5u l=74.5u
-xcout47 vout 0 cap_cmim w=74.5u l=74.5u
-xcout48 vout 0 cap_cmim w=74.5u l=74.5u
+* the top level's output capacitor, and no load
+xcout vout 0 output_capacitor
 
 * Start as a 1/2 P2 leaves the stage: VOUT at 410 mV, top plates at VOUT,
 * bottom plates at ground

@@ -1,5 +1,60 @@
 * sc_converter top level
 
+* output capacitor
+
+* Forty-eight MIM units of 74.5 by 74.5 um (5,550 um2, under the 5,625 um2 that
+* rule MIM.g allows a device) make 400 pF, with Metal5 on ground.
+.subckt output_capacitor VOUT VSS
+xunit1 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit2 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit3 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit4 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit5 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit6 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit7 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit8 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit9 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit10 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit11 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit12 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit13 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit14 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit15 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit16 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit17 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit18 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit19 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit20 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit21 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit22 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit23 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit24 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit25 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit26 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit27 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit28 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit29 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit30 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit31 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit32 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit33 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit34 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit35 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit36 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit37 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit38 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit39 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit40 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit41 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit42 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit43 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit44 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit45 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit46 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit47 VOUT VSS cap_cmim w=74.5u l=74.5u
+xunit48 VOUT VSS cap_cmim w=74.5u l=74.5u
+.ends output_capacitor
+
 .subckt sc_converter VIN VSS VOUT VREF PD CLK VLOGIC
 
 * bias and comparators
@@ -26,55 +81,6 @@ xcore VIN VSS VOUT vlp vlc p1 p1b p2 p2b PD disch
 + en2a en2b en2c en2d en2e en2f en2g en2h en2i power_core
 
 * output capacitor
-* Forty-eight MIM units of 74.5 by 74.5 um (5,550 um2, under the 5,625 um2 that
-* rule MIM.g allows a device) make 400 pF, with Metal5 on ground.
-xcout1 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout2 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout3 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout4 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout5 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout6 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout7 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout8 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout9 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout10 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout11 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout12 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout13 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout14 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout15 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout16 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout17 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout18 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout19 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout20 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout21 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout22 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout23 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout24 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout25 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout26 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout27 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout28 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout29 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout30 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout31 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout32 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout33 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout34 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout35 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout36 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout37 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout38 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout39 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout40 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout41 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout42 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout43 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout44 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout45 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout46 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout47 VOUT VSS cap_cmim w=74.5u l=74.5u
-xcout48 VOUT VSS cap_cmim w=74.5u l=74.5u
+xcout VOUT VSS output_capacitor
 
 .ends sc_converter

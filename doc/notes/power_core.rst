@@ -9,7 +9,7 @@ Each driver is an AOI22 of P1, EN1X, P2 and EN2X. Its output is low while the sw
 
 Two NMOS discharge VOUT, one gated by PD and one by DISCH. Either one alone takes 660 pF from 0.43 V to 20 mV in 2 us at the slow corner.
 
-Between bursts every switch is open, and the stage can only add charge to VOUT. The open switches of A and B leak their top plates up to VIN within about a millisecond at the fast corner, and the PMOS of F and G then have source and gate both at VIN and leak from T1 and T2 into VOUT. The leakage sink M125 takes this charge out again. It is a PMOS of four 2 um fingers at minimum length, the unit of the PMOS of F and G, with its gate, source and well on VOUT and its drain on VSS, so it sits at the same VSG of zero as they do and follows them over process and temperature. With twice their width it outweighs them at every VOUT of the Vref range, so the comparator, and not the leakage, decides when VOUT has fallen far enough for the next burst. It draws about 8 nA from VOUT at fast (ff, 70 C) and about 0.2 nA at typical.
+Between bursts every switch is open, and the stage can only add charge to VOUT. The open switches of A and B leak their top plates up to VIN within about a millisecond at the fast corner, and the PMOS of F and G then have source and gate both at VIN and leak from T1 and T2 into VOUT. The leakage sink M125 takes this charge out again. It is a PMOS of four 2 um fingers at minimum length, the unit of the PMOS of F and G, with its gate, source and well on VOUT and its drain on VSS, so it sits at the same VSG of zero as they do and follows them over process and temperature. With twice their width it outweighs them at every VOUT of the Vref range, so the comparator, and not the leakage, decides when VOUT has fallen far enough for the next burst. It draws about 8 nA from VOUT at fast (ff, 70 C), from a scratch copy of the idle_drift run folder with VOUT held at 400 mV and the sink added to the extracted core by hand, and about 0.2 nA at typical, from a scratch deck of the device alone at 400 mV.
 
 Ports
 -----

@@ -55,7 +55,7 @@ The power stage has nine switches and two 100 pF flying capacitors, and it moves
 
 While PD is high every switch is open, the bias and both comparators are off, and VOUT is held at ground. When PD falls, the controller waits 48 clock periods (4.6 µs) for the bias to start, then checks the 1/3 and 1/2 taps of the ladder against VREF, 8 periods each, and starts the stage at the lowest ratio whose tap is above VREF. From VOUT at 0 V with a 9 µA load, VOUT enters the band within 30 µs and stays there.
 
-In regulation the stage runs only while VOUT is below the comparator's lower trip point, and each burst lifts VOUT above the upper trip point. Between bursts every switch is open, and a small PMOS sink in the power stage takes the leakage of the open switches out of VOUT, so that at no load VOUT falls to the lower trip point and does not drift above the band on fast, hot silicon. The sink draws about 8 nA from VOUT at fast (ff, 70 °C) and about 0.2 nA at typical. The ratio steps up after four cycles in a row in which the stage ran throughout, and it steps down after a window of 128 clock periods in which it ran for at most 48, when the next lower tap passes a check. After a step down from 2/3 the flying capacitors are lifted by a staged precharge before the 1/2 set is loaded, so the step causes no dip.
+In regulation the stage runs only while VOUT is below the comparator's lower trip point, and each burst lifts VOUT above the upper trip point. Between bursts every switch is open, and a small PMOS sink in the power stage takes the leakage of the open switches out of VOUT, so that at no load VOUT falls to the lower trip point and does not drift above the band on fast, hot silicon. The sink draws about 8 nA from VOUT at fast (ff, 70 °C) and about 0.2 nA at typical (scratch runs of the extracted core and of the device alone, outside the sign-off). The ratio steps up after four cycles in a row in which the stage ran throughout, and it steps down after a window of 128 clock periods in which it ran for at most 48, when the next lower tap passes a check. After a step down from 2/3 the flying capacitors are lifted by a staged precharge before the 1/2 set is loaded, so the step causes no dip.
 
 ## Results
 
