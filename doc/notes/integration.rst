@@ -176,7 +176,7 @@ The power stage's own configuration ran the whole core bench
 
 A longest step of 10 ns in the core bench, in place of 2 ns, was tried and not kept: it saved 15% and moved ION at 1/2 and 1.2 V by 0.3%, where the fast corner stands 0.7% under its limit.
 
-With all three, the whole ``make test`` of commit e8cbacc, in a clean clone with nothing beside it on an otherwise idle 8-core machine, took 22.7 minutes of wall time and 135.6 CPU minutes (commit 6d51b33, which only renames the folded netlists' variables, took 22.9 minutes and 139.2 CPU minutes with the same figures), counted by the shell of .ci/run over its children (362 CPU minutes for commit bcc8ebf). The run of commit 7ad8deb, with the threshold-over-R bias and the 1 Tohm shunts, took 21.7 minutes of wall time and 132.9 CPU minutes in the same way. By the run folders' times, summed over corners and samples: model 19.0 minutes, wake_up 15.5, load_step 15.0, efficiency 15.0, core 14.4, line_step 14.3, comparator 7.1, third 6.4, pd_pulse 6.0, model_only 4.0 and its fault 3.6, power_core's core_half 3.3, flow 2.4, iq 2.2, ilim 1.5, and each of the rest a minute or less. The run of commit aa7165d, which adds the parked-stage bench idle_drift (1.6 CPU minutes over its three corners), took 26.6 minutes and 164.0 CPU minutes. Every bench was slower in it, the comparator bench too, whose circuit did not change (9.7 minutes against 7.1), so most of the difference is the machine's.
+With all three, the whole ``make test`` of commit e8cbacc, in a clean clone with nothing beside it on an otherwise idle 8-core machine, took 22.7 minutes of wall time and 135.6 CPU minutes (commit 6d51b33, which only renames the folded netlists' variables, took 22.9 minutes and 139.2 CPU minutes with the same figures), counted by the shell of .ci/run over its children (362 CPU minutes for commit bcc8ebf). The run of commit 7ad8deb, with the threshold-over-R bias and the 1 Tohm shunts, took 21.7 minutes of wall time and 132.9 CPU minutes in the same way. By the run folders' times, summed over corners and samples: model 19.0 minutes, wake_up 15.5, load_step 15.0, efficiency 15.0, core 14.4, line_step 14.3, comparator 7.1, third 6.4, pd_pulse 6.0, model_only 4.0 and its fault 3.6, power_core's core_half 3.3, flow 2.4, iq 2.2, ilim 1.5, and each of the rest a minute or less. The runs of commits aa7165d and 32cc16e, which add the parked-stage bench idle_drift (1.6 and 2.0 CPU minutes over its three corners) and give the same figures, took 26.6 minutes and 164.0 CPU minutes, and 30.1 minutes and 186.4 CPU minutes. Every bench was slower in them, the comparator bench too, whose circuit did not change (9.7 and 11.3 minutes against 7.1), so most of the difference is the machine's, and the second run is over the aim of about 180 CPU minutes for that reason.
 
 Current from VIN
 ----------------

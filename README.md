@@ -20,7 +20,7 @@ A power stage of nine switches and two 100 pF flying capacitors moves charge int
 
 ## Results
 
-The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit aa7165d with nothing beside it, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only and each transistor's fingers folded into one device, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V, the stage parked for 100 ms at no load and the loop latency in the model. Every row is met, and the converter's configuration gives SIGNOFF PASS. The items of signoff/pending are the project's own (review cases not yet repaired, parts not yet built and runs outside CI), and none of them is a row of this run. All four planted faults were caught.
+The table below is signoff's spec/table.md (build/signoff/sc_converter/spec/table.md) of one `make test` run (signoff 1.6c) on a clean clone of commit 32cc16e with nothing beside it, at the corners of the locked limits (typical tt, 1.0 V, 27 C; slow ss, 0.9 V, 0 C; fast ff, 1.2 V, 70 C). Worst is the worst value over the corners that the row names. Every transistor bench simulates the drawn power stage, bias cell and nonoverlap generator as Magic extracts them, with capacitance only and each transistor's fingers folded into one device, and the comparators and the ladder from their xschem schematics. signoff prints "met on the schematic" for every row whose bench holds a schematic block, and the Netlist column says which blocks are drawn. The model rows come from the real-number model (model/), whose block figures are simulated at the same corner inside the model bench. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The rows after the stretch rows are the project's own: the power stage alone, the ILIM mismatch, two mode changes at Vin 1.2 V, the stage parked for 100 ms at no load and the loop latency in the model. Every row is met, and the converter's configuration gives SIGNOFF PASS. The items of signoff/pending are the project's own (review cases not yet repaired, parts not yet built and runs outside CI), and none of them is a row of this run. All four planted faults were caught.
 
 The power stage's own configuration, signoff/power_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors, an LVS match and extraction for power_core, bias and nonoverlap, its row ION at 1/2 (at most 40 µA) on extracted cells only, from a short bench of the first window of the core bench, and its layout fault. With nothing beside the clone, signoff reports the lock comparison as not applicable.
 
@@ -100,7 +100,7 @@ Run the tests, which is what CI does (build everything, run the measurement test
 
     make test
 
-`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 26.6 minutes of wall time (1,596 s) and 164.0 CPU minutes (163.3 user and 0.7 system, the CPU time of .ci/run's children, which includes the package installs). A 2-core machine would therefore need about 85 minutes, an estimate that was not run. The run of commit 7ad8deb took 21.7 minutes and 132.9 CPU minutes on the same kind of machine; the parked-stage bench added 1.6 CPU minutes, and the rest of the difference is the machine (doc/notes/integration.rst). The run of commit bcc8ebf took 61.8 minutes and 362 CPU minutes: the drawn bias was simulated finger by finger, the kit inverter that stood for the controller's input cell on CLK switched its unloaded output at every clock edge, and the power stage's own configuration ran the whole core bench for one row. doc/notes/integration.rst (Simulation cost after the drawn bias and nonoverlap) gives the cuts and what each moved.
+`make test` gives `signoff run` one job a core (`make test JOBS=N` sets another count). On an 8-core machine the run above took 30.1 minutes of wall time (1,804 s) and 186.4 CPU minutes (185.6 user and 0.8 system, the CPU time of .ci/run's children, which includes the package installs). A 2-core machine would therefore need about 95 minutes, an estimate that was not run. The same figures came from 132.9 CPU minutes in the run of commit 7ad8deb on the same kind of machine. The parked-stage bench adds 2 CPU minutes, and the rest of the difference is the machine, whose comparator bench, unchanged since then, took 11.3 CPU minutes against 7.1 (doc/notes/integration.rst). The run of commit bcc8ebf took 61.8 minutes and 362 CPU minutes: the drawn bias was simulated finger by finger, the kit inverter that stood for the controller's input cell on CLK switched its unloaded output at every clock edge, and the power stage's own configuration ran the whole core bench for one row. doc/notes/integration.rst (Simulation cost after the drawn bias and nonoverlap) gives the cuts and what each moved.
 
 Draw and extract the power core, and plot its layout to doc/power_core_layout.png:
 
